@@ -1,0 +1,86 @@
+* Carrune small-signal bench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+.include harness.spice
+
+* Supply ramp for the idle state, then a 50-ohm port and a current probe at RFOUT
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vsrc src 0 dc 0 ac 1
+rport src port 50
+iprobe 0 rfout dc 0 ac 0
+
+.control
+save all @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 2n 8u
+meas tran iref find @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=8u
+meas tran idd avg i(vdd) from=7.5u to=8u
+let iref_ua = iref * 1e6
+let idd_ma = -idd * 1e3
+print iref_ua idd_ma
+
+* Operating point, held against the transient through the same names
+op
+let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+let idd_ma = -i(vdd) * 1e3
+let rfout_v = v(rfout)
+let rfin_v = v(rfin)
+print iref_ua idd_ma rfout_v rfin_v
+
+* Follower bias and the headroom of its VBF feed
+let supply = v(k_vdd)
+let vbf_v = v(xdut.vbf)
+let mf_vgs_v = v(xdut.xcore.xcomb.yf) - v(rfout)
+let vbf_feed_vsd_v = supply - v(xdut.xbias.fb)
+print vbf_v mf_vgs_v vbf_feed_vsd_v
+
+* Core devices: drain current and margin of |VDS| over VDSAT
+let mp1_ma = abs(@m.xdut.xcore.xinv.xm1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e3
+let mn1_ma = @m.xdut.xcore.xinv.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
+let mn2_ma = @m.xdut.xcore.xcomb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
+let mnc_ma = @m.xdut.xcore.xcomb.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
+let mf_ma = @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
+let mpb_ma = abs(@m.xdut.xcore.xcomb.xm4.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e3
+let mp1_sat_v = abs(@m.xdut.xcore.xinv.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xinv.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mn1_sat_v = @m.xdut.xcore.xinv.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xinv.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mn2_sat_v = @m.xdut.xcore.xcomb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xcomb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mnc_sat_v = @m.xdut.xcore.xcomb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xcomb.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mf_sat_v = @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mpb_sat_v = abs(@m.xdut.xcore.xcomb.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcomb.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print mp1_ma mn1_ma mn2_ma mnc_ma mf_ma mpb_ma
+print mp1_sat_v mn1_sat_v mn2_sat_v mnc_sat_v mf_sat_v mpb_sat_v
+
+* Gain and input match from the port
+ac lin 191 1e8 2e9
+let gain = db(2 * v(rfout) / v(src))
+let zin = 50 * v(rfin) / (v(src) - v(rfin))
+let gamma = (zin - 50) / (zin + 50)
+let s11 = db(gamma)
+let rin = real(zin)
+let match = db(1 + gamma)
+let cin_ff = 1e15 * imag(1 / zin) / (2 * pi * frequency)
+meas ac gain_min_db min gain from=1e8 to=2e9
+meas ac s11_max_db max s11 from=1e8 to=2e9
+meas ac gain_1g_db find gain at=1e9
+meas ac gain_2g_db find gain at=2e9
+meas ac s11_1g_db find s11 at=1e9
+meas ac s11_2g_db find s11 at=2e9
+meas ac rin_1g find rin at=1e9
+meas ac rin_2g find rin at=2e9
+meas ac match_1g_db find match at=1e9
+meas ac match_2g_db find match at=2e9
+meas ac cin_2g_ff find cin_ff at=2e9
+
+* Keep the sweep for the datasheet plots
+wrdata ac_sweep.txt gain s11 match
+
+* Output impedance of the chip alone, driven from RFOUT with the port quiet
+alter vsrc ac = 0
+alter iprobe ac = 1
+ac lin 25 0.9e9 2.1e9
+let zo = 1 / (1 / v(rfout) - 1 / 2000 - j(2 * pi * frequency * 0.5p))
+let zo_mag = mag(zo)
+meas ac zo_1g find zo_mag at=1e9
+meas ac zo_2g find zo_mag at=2e9
+.endc
+.end

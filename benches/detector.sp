@@ -1,0 +1,81 @@
+* Carrune production-test bench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.param pin_dbm=-26
+
+* Tap ratio kin/kout of the detector pair and the fixed match constant, in dB
+.param tap_ratio_db=17.5012
+.param match_db=0.01
+
+.include harness.spice
+
+* Supply ramp, tester drives on the mode pins (detector mode), 1 GHz port
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vtest_en drive_en 0 dc {vdd} pwl(0 0 1u {vdd})
+rtest_en drive_en test_en 1k
+vtest_sel drive_sel 0 dc 0
+rtest_sel drive_sel test_sel 1k
+vsrc src 0 dc 0 ac 1 sin(0 {2*sqrt(0.1*10**(pin_dbm/10))} 1e9 0)
+rport src port 50
+vk_pin k_pin 0 {pin_dbm}
+vk_tap k_tap 0 {tap_ratio_db}
+vk_match k_match 0 {match_db}
+
+.control
+save all @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 2n 8u
+meas tran iref find @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=8u
+meas tran idd avg i(vdd) from=7.5u to=8u
+let iref_ua = iref * 1e6
+let idd_ma = -idd * 1e3
+print iref_ua idd_ma
+
+* Hold the supply and the mode pin at their final values for every later analysis
+let supply = v(k_vdd)[length(v(k_vdd)) - 1]
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vtest_en[pwl] = [ 0 $&supply 1 $&supply ]
+
+* No-tone reading: the settled detector outputs with the port quiet
+op
+let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+let idd_ma = -i(vdd) * 1e3
+print iref_ua idd_ma
+let in_quiet = v(atest_a)
+let out_quiet = v(atest_b)
+let pin = v(k_pin)
+let tap_ratio = v(k_tap)
+let match_constant = v(k_match)
+
+* Tone reading after the detectors have settled, and the large-signal gain
+tran 20p 450n
+meas tran in_tone avg v(atest_a) from=400n to=450n
+meas tran out_tone avg v(atest_b) from=400n to=450n
+let phase = 2 * pi * 1e9 * time
+let in_phase = v(rfout) * cos(phase)
+let quadrature = v(rfout) * sin(phase)
+meas tran out_i integ in_phase from=440n to=450n
+meas tran out_q integ quadrature from=440n to=450n
+let vav = sqrt(0.1 * 10^(op1.pin / 10))
+let tone_gain = 20 * log10(2 / 10n * sqrt(out_i^2 + out_q^2) / vav)
+
+* Normal-mode .ac gain of the same sample
+alter vtest_en dc = 0
+alter @vtest_en[pwl] = [ 0 0 1 0 ]
+op
+ac lin 1 1e9 1e9
+let ac_gain = db(2 * v(rfout) / v(src))
+let zin = 50 * v(rfin) / (v(src) - v(rfin))
+let match_term_db = db(1 + (zin - 50) / (zin + 50))
+
+* Tester's gain and its parts
+* Each analysis opens a new plot (tran1 ramp, op1 quiet, tran2 tone, op2 and ac1
+* normal mode), so the readings are taken from theirs by name.
+let in_shift_mv = 1e3 * (tran2.in_tone - op1.in_quiet)
+let out_shift_mv = 1e3 * (tran2.out_tone - op1.out_quiet)
+let detector_gain_db = op1.tap_ratio + 10 * log10(out_shift_mv / in_shift_mv) + op1.match_constant
+let gain_error_db = detector_gain_db - ac_gain
+let compression_db = tran2.tone_gain - ac_gain
+let remainder_db = gain_error_db - (op1.match_constant - match_term_db) - compression_db
+print in_shift_mv out_shift_mv detector_gain_db ac_gain gain_error_db match_term_db compression_db remainder_db
+.endc
+.end

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+AC = "build/signoff/carrune.sim.ac/spec/ac/{corner}/ac_sweep.txt"
+P1DB = "build/signoff/carrune/spec/p1db/{corner}/p1db_sweep.txt"
+
+
+def columns(path):
+    rows = [list(map(float, line.split())) for line in open(path) if line.strip()]
+    return list(zip(*rows))
+
+
+def sweep(path):
+    points = [line.split() for line in open(path) if line.strip() and not line.startswith(("#", "sweep"))]
+    return [float(p[0]) for p in points], [float(p[1]) for p in points]
+
+
+# Check that every run is there
+missing = [path.format(corner=c) for path in (AC, P1DB) for c in CORNERS if not os.path.isfile(path.format(corner=c))]
+if missing:
+    sys.exit("plot_datasheet: missing " + ", ".join(missing) + "; run the ac bench with signoff sim and the p1db bench with signoff run")
+
+# Gain and input match
+figure, (gain_axis, s11_axis) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+for corner in CORNERS:
+    data = columns(AC.format(corner=corner))
+    gain_axis.plot([f / 1e9 for f in data[0]], data[1], label=corner)
+    s11_axis.plot([f / 1e9 for f in data[2]], data[3], label=corner)
+gain_axis.axhline(10, color="grey", linestyle="--", linewidth=0.8)
+s11_axis.axhline(-8, color="grey", linestyle="--", linewidth=0.8)
+gain_axis.set_ylabel("Gain (dB)")
+s11_axis.set_ylabel("S11 (dB)")
+s11_axis.set_xlabel("Frequency (GHz)")
+gain_axis.legend(fontsize=8)
+gain_axis.grid(True, linewidth=0.3)
+s11_axis.grid(True, linewidth=0.3)
+figure.suptitle("Carrune gain and S11, schematic, ac bench", fontsize=10)
+figure.tight_layout()
+figure.savefig("doc/plots/gain_s11.png", dpi=90)
+print("wrote doc/plots/gain_s11.png")
+
+# Compression at 1 GHz
+figure, axis = plt.subplots(figsize=(6, 3.5))
+for corner in CORNERS:
+    power, gain = sweep(P1DB.format(corner=corner))
+    axis.plot(power, gain, marker="o", markersize=3, label=corner)
+axis.set_xlabel("Available input power (dBm)")
+axis.set_ylabel("Gain at 1 GHz (dB)")
+axis.grid(True, linewidth=0.3)
+axis.legend(fontsize=8)
+axis.set_title("Carrune compression, schematic, p1db bench", fontsize=10)
+figure.tight_layout()
+figure.savefig("doc/plots/compression.png", dpi=90)
+print("wrote doc/plots/compression.png")

@@ -1,0 +1,101 @@
+# Input 1 dB compression point
+
+namespace eval p1db {
+    namespace export read_sweeps find worst
+}
+
+# Read a sweep file
+#
+# Each sweep starts with a line "sweep LABEL" and holds lines "PIN_DBM GAIN_DB".
+# Blank lines and lines starting with # are skipped. Anything else is an error,
+# so a truncated or garbled simulation log never turns into a figure.
+proc p1db::read_sweeps {path} {
+    if {![file readable $path]} {
+        error "p1db: sweep file $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set sweeps [dict create]
+    set label ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $text]
+        if {[lindex $words 0] eq "sweep"} {
+            if {[llength $words] != 2} {
+                error "p1db: $path line $number: expected 'sweep LABEL', got '$text'"
+            }
+            set label [lindex $words 1]
+            if {[dict exists $sweeps $label]} {
+                error "p1db: $path line $number: sweep $label appears twice"
+            }
+            dict set sweeps $label {}
+            continue
+        }
+        if {$label eq ""} {
+            error "p1db: $path line $number: a point comes before any 'sweep LABEL' line"
+        }
+        if {[llength $words] != 2
+            || ![string is double -strict [lindex $words 0]]
+            || ![string is double -strict [lindex $words 1]]} {
+            error "p1db: $path line $number: expected 'PIN_DBM GAIN_DB', got '$text'"
+        }
+        dict lappend sweeps $label $words
+    }
+    if {[dict size $sweeps] == 0} {
+        error "p1db: $path holds no sweep"
+    }
+    return $sweeps
+}
+
+# Find the 1 dB point of one sweep
+#
+# The gain at the lowest power is the small-signal reference. The result is the
+# input power where the gain first falls 1 dB below it, interpolated linearly
+# between the two points that straddle the crossing.
+proc p1db::find {points {label sweep}} {
+    if {[llength $points] < 3} {
+        error "p1db: $label has [llength $points] points, at least 3 are needed"
+    }
+    set previous ""
+    foreach point $points {
+        lassign $point pin gain
+        if {$previous ne "" && $pin <= $previous} {
+            error "p1db: $label powers are not strictly increasing ($pin dBm after $previous dBm)"
+        }
+        set previous $pin
+    }
+
+    set reference [lindex $points 0 1]
+    set target [expr {$reference - 1.0}]
+    lassign [lindex $points 0] last_pin last_gain
+    foreach point [lrange $points 1 end] {
+        lassign $point pin gain
+        if {$gain <= $target} {
+            set fraction [expr {($last_gain - $target) / ($last_gain - $gain)}]
+            return [expr {$last_pin + $fraction * ($pin - $last_pin)}]
+        }
+        set last_pin $pin
+        set last_gain $gain
+    }
+    set drop [expr {$reference - [lindex $points end 1]}]
+    error [format "p1db: %s never compresses by 1 dB (%.3f dB at %s dBm)" $label $drop [lindex $points end 0]]
+}
+
+# Pick the lowest 1 dB point of several sweeps
+proc p1db::worst {sweeps} {
+    set result ""
+    dict for {label points} $sweeps {
+        set value [find $points $label]
+        if {$result eq "" || $value < [lindex $result 1]} {
+            set result [list $label $value]
+        }
+    }
+    return $result
+}

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""Bias_beta schematic and symbol"""
+import os
+import sys
+
+FET_JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
+                 'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
+                 'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
+
+# name, model, W, L, nf, drain, gate, source, bulk, x, y, reason
+FETS = [
+    # reference
+    ("M1", "nfet_01v8_lvt", 10, 1, 2, "VN", "VN", "VSS", "VSS", 0, -40,
+     "M1: reference diode, 32 uA at 3 uA/um; its VGS near 0.62 V is also the RFOUT level"),
+    ("M3", "nfet_01v8_lvt", 40, 1, 8, "VP", "VN", "NS", "VSS", 0, 100,
+     "M3: four times M1 at half its current, density ratio 8 across R1"),
+    ("M4", "pfet_01v8_lvt", 60, 2, 6, "K1", "VP", "VDD", "VDD", 0, -320,
+     "M4: 6 unit fingers feed M1; L 2 and 10 um fingers for low VDSAT"),
+    ("M5", "pfet_01v8_lvt", 30, 2, 3, "VP", "VP", "VDD", "VDD", 0, -460,
+     "M5: 3 unit fingers, half of M4, so M3 draws only Iref/2"),
+    ("M6", "pfet_01v8_lvt", 30, 0.5, 6, "VN", "VN", "K1", "K1", 0, -180,
+     "M6: cascode on VN in its own n-well, matches M19 so M4 and M18 share one VSD"),
+    # start-up
+    ("M7", "pfet_01v8", 0.42, 20, 1, "SU", "VSS", "VDD", "VDD", 640, -460,
+     "M7: always on, about 0.5 uA pulls SU up while the reference is off"),
+    ("M8", "nfet_01v8_lvt", 5, 1, 1, "SU", "VN", "VSS", "VSS", 640, -320,
+     "M8: half of M1; sinks 30 times what M7 gives, SU falls to a few mV"),
+    ("M2", "nfet_01v8", 1, 0.5, 1, "VP", "SU", "VSS", "VSS", 640, -180,
+     "M2: standard Vt so it leaks pA once SU is low; pulls VP down at power-up"),
+    # VBN
+    ("M9", "pfet_01v8_lvt", 200, 2, 20, "NB", "VP", "VDD", "VDD", 1280, -460,
+     "M9: 20 unit fingers, 108 uA"),
+    ("M10", "nfet_01v8_lvt", 5, 0.15, 2, "NB", "NB", "VSS", "VSS", 1280, -320,
+     "M10: one core finger pair; MN1 60 and MN2 120 fingers mirror it"),
+    # VBP
+    ("M11", "pfet_01v8_lvt", 5, 0.5, 1, "PB", "PB", "VDD", "VDD", 1920, -460,
+     "M11: one MPB finger at 50 uA; MPB has 24"),
+    ("M12", "nfet_01v8_lvt", 15, 1, 3, "PB", "VN", "VSS", "VSS", 1920, -320,
+     "M12: 1.5 times M1"),
+    # VBF
+    ("M13", "pfet_01v8_lvt", 150, 2, 15, "FB", "VP", "VDD", "VDD", 1280, 120,
+     "M13: 15 unit fingers, 2.5 Iref; still gives 86% at the 0.18 V left at ss hot"),
+    ("M14", "nfet_01v8_lvt", 1.3, 0.25, 1, "FB", "FB", "FL", "FL", 1280, 260,
+     "M14: MF replica, 1/43 of MF, body on source in its own p-well; W centres RFOUT"),
+    ("M15", "nfet_01v8_lvt", 25, 1, 5, "FL", "FL", "VSS", "VSS", 1280, 400,
+     "M15: 2.5 times M1 at 2.5 Iref, so FL copies VN, flat within 30 mV over corners"),
+    # VBC
+    ("M16", "pfet_01v8_lvt", 30, 2, 3, "CB", "VP", "VDD", "VDD", 1920, 120,
+     "M16: 3 unit fingers, Iref/2"),
+    ("M17", "nfet_01v8_lvt", 1.25, 0.15, 1, "CB", "CB", "CS", "VSS", 1920, 260,
+     "M17: half an MNC finger at half its current, same density as MNC"),
+    # test outputs
+    ("M18", "pfet_01v8_lvt", 60, 2, 6, "K2", "VP", "VDD", "VDD", 640, 120,
+     "M18: same as M4, 1:1 copy of Iref"),
+    ("M19", "pfet_01v8_lvt", 30, 0.5, 6, "IREP", "VN", "K2", "K2", 640, 260,
+     "M19: as M6; IREP within 2% of Iref from 0 to 1.3 V"),
+    ("M20", "pfet_01v8_lvt", 18, 2, 2, "IDET", "VP", "VDD", "VDD", 640, 400,
+     "M20: 2 fingers of 9 um, 0.3 Iref is 10 uA"),
+]
+
+# name, W, L, plus, minus, x, y, reason
+RESISTORS = [
+    ("R1", 1.41, 30, "NS", "VSS", 0, 240,
+     "R1: 7.2 kohm sets Iref; W 1.41 keeps the heads small"),
+    ("R2", 0.35, 20, "NB", "VBN", 1280, -180,
+     "R2: 21 kohm"),
+    ("R3", 0.35, 24, "PB", "VBP", 1920, -180,
+     "R3: 25 kohm, 21 kohm at the low corner"),
+    ("R4", 0.35, 20, "FB", "VBF", 1280, 540,
+     "R4: 21 kohm"),
+    ("R5", 0.35, 17, "CS", "VSS", 1920, 400,
+     "R5: 18 kohm at Iref/2 puts CS and N2 near 0.28 V"),
+    ("R6", 0.35, 20, "CB", "VBC", 1920, 540,
+     "R6: 21 kohm"),
+]
+
+# name, W, L, top, bottom, x, y, reason
+CAPACITORS = [
+    ("C1", 32, 32, "VBN", "VSS", 1280, -40,
+     "C1: 2 pF, bottom plate on VSS; 3.7 MHz corner"),
+    ("C2", 54, 54, "VBP", "VDD", 1920, -40,
+     "C2: 5.9 pF, bottom plate on VDD, MPB source; 1.1 MHz corner"),
+    ("C3", 32, 32, "VBF", "VSS", 1280, 680,
+     "C3: 2 pF, bottom plate on VSS"),
+    ("C4", 36, 36, "VBC", "VSS", 1920, 680,
+     "C4: 2.6 pF, bottom plate on VSS; AC ground for the MNC gate"),
+]
+
+TITLES = [
+    ("Reference", -40, -540),
+    ("Start-up", 600, -540),
+    ("VBN line", 1240, -540),
+    ("VBP line", 1880, -540),
+    ("Test currents", 600, 40),
+    ("VBF line", 1240, 40),
+    ("VBC line", 1880, 40),
+    ("Ports", -40, 340),
+]
+
+# pin order of the symbol
+PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("VBN", "opin"), ("VBC", "opin"),
+         ("VBP", "opin"), ("VBF", "opin"), ("IREP", "opin"), ("IDET", "opin")]
+
+
+def schematic():
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             "T {Generated by xschem/generate/bias_beta.py, edit that script} -40 -800 0 0 0.25 0.25 {}"]
+    label = 0
+
+    def lab(x, y, net):
+        nonlocal label
+        label += 1
+        lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{label} lab={net}}}")
+
+    for text, x, y in TITLES:
+        lines.append(f"T {{{text}}} {x} {y} 0 0 0.3 0.3 {{}}")
+
+    for name, model, w, l, nf, d, g, s, b, x, y, why in FETS:
+        lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} nf={nf} "
+                     f"mult=1 {FET_JUNCTIONS} model={model} spiceprefix=X}}")
+        if model.startswith("pfet"):
+            lab(x + 20, y + 30, d)
+            lab(x + 20, y - 30, s)
+        else:
+            lab(x + 20, y - 30, d)
+            lab(x + 20, y + 30, s)
+        lab(x - 20, y, g)
+        lab(x + 20, y, b)
+        lines.append(f"T {{{why}}} {x + 50} {y - 20} 0 0 0.2 0.2 {{}}")
+
+    for name, w, l, p, m, x, y, why in RESISTORS:
+        lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} "
+                     f"model=res_high_po spiceprefix=X mult=1}}")
+        lab(x, y - 30, p)
+        lab(x, y + 30, m)
+        lab(x - 20, y, "VSS")
+        lines.append(f"T {{{why}}} {x + 30} {y - 20} 0 0 0.2 0.2 {{}}")
+
+    for name, w, l, top, bottom, x, y, why in CAPACITORS:
+        lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
+                     f"W={w} L={l} MF=1 spiceprefix=X}}")
+        lab(x, y - 30, top)
+        lab(x, y + 30, bottom)
+        lines.append(f"T {{{why}}} {x + 30} {y - 20} 0 0 0.2 0.2 {{}}")
+
+    for index, (net, kind) in enumerate(PORTS):
+        lines.append(f"C {{devices/{kind}.sym}} 0 {400 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
+def symbol():
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+             "V {}", "S {}", "E {}",
+             "L 4 -120 -90 120 -90 {}", "L 4 120 -90 120 90 {}",
+             "L 4 120 90 -120 90 {}", "L 4 -120 90 -120 -90 {}"]
+    lines += ["B 5 -2.5 -112.5 2.5 -107.5 {name=VDD dir=inout}", "L 7 0 -110 0 -90 {}",
+              "T {VDD} 5 -85 0 0 0.2 0.2 {}",
+              "B 5 -2.5 107.5 2.5 112.5 {name=VSS dir=inout}", "L 7 0 110 0 90 {}",
+              "T {VSS} 5 70 0 0 0.2 0.2 {}"]
+    for index, (net, _) in enumerate(PORTS[2:]):
+        y = -50 + 20 * index
+        lines += [f"B 5 137.5 {y - 2.5} 142.5 {y + 2.5} {{name={net} dir=out}}",
+                  f"L 7 140 {y} 120 {y} {{}}",
+                  f"T {{{net}}} 115 {y - 7} 0 1 0.2 0.2 {{}}"]
+    lines += ["T {@symname} -100 -10 0 0 0.3 0.3 {}", "T {@name} -100 15 0 0 0.25 0.25 {}"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    outdir = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    print(f"writing {outdir}/bias_beta.sch and .sym")
+    with open(f"{outdir}/bias_beta.sch", "w") as handle:
+        handle.write(schematic())
+    with open(f"{outdir}/bias_beta.sym", "w") as handle:
+        handle.write(symbol())
