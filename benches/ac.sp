@@ -25,35 +25,28 @@ let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 let idd_ma = -i(vdd) * 1e3
 let rfout_v = v(rfout)
 let rfin_v = v(rfin)
-print iref_ua idd_ma rfout_v rfin_v
+let n2_v = v(xdut.xcore.n2)
+print iref_ua idd_ma rfout_v rfin_v n2_v
+
+* Saturation margins of MN2 and MNC from the core's nets
+* The core's devices cannot be probed once it is extracted, so VDSAT comes from
+* their replicas in the bias cell: M10 runs at MN2's VGS and drain voltage, and
+* M17 at MNC's current density and source voltage.
+let mn2_margin_v = n2_v - @m.xdut.xbias.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mnc_margin_v = rfout_v - n2_v - @m.xdut.xbias.xm17.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+print mn2_margin_v mnc_margin_v
 
 * Follower bias and the headroom of its VBF feed
 let supply = v(k_vdd)
 let vbf_v = v(xdut.vbf)
-let mf_vgs_v = v(xdut.xcore.xcomb.yf) - v(rfout)
+let mf_vgs_v = v(xdut.xcore.yf) - v(rfout)
 let vbf_feed_vsd_v = supply - v(xdut.xbias.fb)
 print vbf_v mf_vgs_v vbf_feed_vsd_v
 
-* Core devices: drain current and margin of |VDS| over VDSAT
-let mp1_ma = abs(@m.xdut.xcore.xinv.xm1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e3
-let mn1_ma = @m.xdut.xcore.xinv.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-let mn2_ma = @m.xdut.xcore.xcomb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-let mnc_ma = @m.xdut.xcore.xcomb.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-let mf_ma = @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-let mpb_ma = abs(@m.xdut.xcore.xcomb.xm4.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e3
-let mp1_sat_v = abs(@m.xdut.xcore.xinv.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xinv.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mn1_sat_v = @m.xdut.xcore.xinv.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xinv.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let mn2_sat_v = @m.xdut.xcore.xcomb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xcomb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let mnc_sat_v = @m.xdut.xcore.xcomb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xcomb.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let mf_sat_v = @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let mpb_sat_v = abs(@m.xdut.xcore.xcomb.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcomb.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print mp1_ma mn1_ma mn2_ma mnc_ma mf_ma mpb_ma
-print mp1_sat_v mn1_sat_v mn2_sat_v mnc_sat_v mf_sat_v mpb_sat_v
-
-* Gain and input match from the port
+* Gain, and the match seen by the source on its side of the 100 pF block
 ac lin 191 1e8 2e9
 let gain = db(2 * v(rfout) / v(src))
-let zin = 50 * v(rfin) / (v(src) - v(rfin))
+let zin = 50 * v(port) / (v(src) - v(port))
 let gamma = (zin - 50) / (zin + 50)
 let s11 = db(gamma)
 let rin = real(zin)

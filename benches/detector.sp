@@ -5,27 +5,28 @@
 
 * Tap ratio kin/kout of the detector pair and the fixed match constant, in dB
 .param tap_ratio_db=17.5012
-.param match_db=0.01
+.param match_db=0.22
 
 .include harness.spice
 
-* Supply ramp, tester drives on the mode pins (detector mode), 1 GHz port
+* Supply ramp, tester drives on the mode pins (detector mode), quiet 50-ohm port
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vtest_en drive_en 0 dc {vdd} pwl(0 0 1u {vdd})
 rtest_en drive_en test_en 1k
 vtest_sel drive_sel 0 dc 0
 rtest_sel drive_sel test_sel 1k
-vsrc src 0 dc 0 ac 1 sin(0 {2*sqrt(0.1*10**(pin_dbm/10))} 1e9 0)
+vsrc src 0 dc 0 ac 1 sin(0 0 1e9 0)
 rport src port 50
 vk_pin k_pin 0 {pin_dbm}
 vk_tap k_tap 0 {tap_ratio_db}
 vk_match k_match 0 {match_db}
 
 .control
+* Ramp at a coarse step, since the port is quiet until the tone reading
 save all @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 2n 8u
-meas tran iref find @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=8u
-meas tran idd avg i(vdd) from=7.5u to=8u
+tran 10n 6u
+meas tran iref find @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=6u
+meas tran idd avg i(vdd) from=5.5u to=6u
 let iref_ua = iref * 1e6
 let idd_ma = -idd * 1e3
 print iref_ua idd_ma
@@ -47,6 +48,8 @@ let tap_ratio = v(k_tap)
 let match_constant = v(k_match)
 
 * Tone reading after the detectors have settled, and the large-signal gain
+let amplitude = 2 * sqrt(0.1 * 10^(pin / 10))
+alter @vsrc[sin] = [ 0 $&amplitude 1e9 0 ]
 tran 20p 450n
 meas tran in_tone avg v(atest_a) from=400n to=450n
 meas tran out_tone avg v(atest_b) from=400n to=450n
@@ -64,7 +67,7 @@ alter @vtest_en[pwl] = [ 0 0 1 0 ]
 op
 ac lin 1 1e9 1e9
 let ac_gain = db(2 * v(rfout) / v(src))
-let zin = 50 * v(rfin) / (v(src) - v(rfin))
+let zin = 50 * v(port) / (v(src) - v(port))
 let match_term_db = db(1 + (zin - 50) / (zin + 50))
 
 * Tester's gain and its parts

@@ -29,21 +29,5 @@ noise v(rfout) vsrc lin 1 1e9 1e9 1
 let source = 4 * 1.380649e-23 * 290 * 50
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / source)
 print nf_db
-
-* Share of F - 1 for each core device
-let to_input = (inoise_spectrum / onoise_spectrum)^2 / source
-let share_mp1 = onoise.m.xdut.xcore.xinv.xm1.msky130_fd_pr__pfet_01v8_lvt^2 * to_input
-let share_mn1 = onoise.m.xdut.xcore.xinv.xm2.msky130_fd_pr__nfet_01v8_lvt^2 * to_input
-let share_rf = (onoise_r.xdut.xcore.xinv.xr1.rbody^2 + onoise_r.xdut.xcore.xinv.xr1.rhead^2) * to_input
-let share_rbn = (onoise_r.xdut.xcore.xinv.xr2.rbody^2 + onoise_r.xdut.xcore.xinv.xr2.rhead^2) * to_input
-let share_mn2 = onoise.m.xdut.xcore.xcomb.xm1.msky130_fd_pr__nfet_01v8_lvt^2 * to_input
-let share_mnc = onoise.m.xdut.xcore.xcomb.xm2.msky130_fd_pr__nfet_01v8_lvt^2 * to_input
-let share_mf = onoise.m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt^2 * to_input
-let share_mpb = onoise.m.xdut.xcore.xcomb.xm4.msky130_fd_pr__pfet_01v8_lvt^2 * to_input
-let share_rbf = (onoise_r.xdut.xcore.xcomb.xr1.rbody^2 + onoise_r.xdut.xcore.xcomb.xr1.rhead^2) * to_input
-let share_load = onoise_rmixer^2 * to_input
-let share_core = share_mp1 + share_mn1 + share_rf + share_rbn + share_mn2 + share_mnc + share_mf + share_mpb + share_rbf
-let share_rest = inoise_spectrum^2 / source - share_core - share_load
-print share_mp1 share_mn1 share_rf share_rbn share_mn2 share_mnc share_mf share_mpb share_rbf share_load share_rest
 .endc
 .end

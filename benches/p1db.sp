@@ -29,7 +29,7 @@ print iref_ua idd_ma
 * Power sweep, each level a transient from the operating point
 * The fundamental is taken over 35 to 40 ns, after the 100 pF block and the
 * coupling nodes have followed any shift of the DC levels.
-save v(rfout) @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(rfout)
 echo "sweep 1ghz" > p1db_sweep.txt
 foreach level -30 -24 -20 -17 -14 -12 -10 -8 -6
   let amplitude = 2 * sqrt(0.1 * 10^($level / 10))
@@ -44,13 +44,6 @@ foreach level -30 -24 -20 -17 -14 -12 -10 -8 -6
   let gain = 20 * log10(2 / 5n * sqrt(out_i^2 + out_q^2) / vav)
   echo "curve: $level dBm in, gain $&gain dB"
   echo "$level $&gain" >> p1db_sweep.txt
-  if $level = -20
-    meas tran mf_least min @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[id] from=20n to=40n
-    meas tran mf_mean avg @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[id] from=20n to=40n
-    let mf_least_ma = mf_least * 1e3
-    let mf_mean_ma = mf_mean * 1e3
-    print mf_least_ma mf_mean_ma
-  end
 end
 .endc
 .end

@@ -17,7 +17,7 @@ lchoke rfout mixer 100u
 rmixer mixer 0 2k
 
 .control
-save all @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
+save all @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 * The input block charges through the feedback resistor in about 5 us, so the run is longer.
 tran 10n 60u
 meas tran iref find @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=60u
@@ -30,8 +30,7 @@ op
 let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 let idd_ma = -i(vdd) * 1e3
 let rfout_v = v(rfout)
-let mf_ma = @m.xdut.xcore.xcomb.xm3.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-print iref_ua idd_ma rfout_v mf_ma
+print iref_ua idd_ma rfout_v
 
 * Drive each port in turn
 ac dec 50 1e7 2e10

@@ -13,11 +13,14 @@ rport src port 50
 save v(vdd) v(k_vdd) i(vdd) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[id]
 
 * Slow ramp: 1 ms to the corner supply, then 50 us
+* Settling counts until both the reference and the supply current stay within 2%.
 tran 100n 1.05m
 let reference = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 let leg = @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[id]
 let final = reference[length(reference) - 1]
-let outside = (abs(reference / final - 1) gt 0.02) * (time gt 1m)
+let supply_current = i(vdd)
+let supply_final = supply_current[length(supply_current) - 1]
+let outside = ((abs(reference / final - 1) gt 0.02) + (abs(supply_current / supply_final - 1) gt 0.02) gt 0) * (time gt 1m)
 let settle_us = abs(vecmax(1e6 * (time - 1m) * outside))
 let ibias_ua = final * 1e6
 let start_leg_pct = 100 * abs(leg[length(leg) - 1]) / final
@@ -33,7 +36,9 @@ tran 2n 20u
 let reference = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 let leg = @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[id]
 let final = reference[length(reference) - 1]
-let outside = (abs(reference / final - 1) gt 0.02) * (time gt 1u)
+let supply_current = i(vdd)
+let supply_final = supply_current[length(supply_current) - 1]
+let outside = ((abs(reference / final - 1) gt 0.02) + (abs(supply_current / supply_final - 1) gt 0.02) gt 0) * (time gt 1u)
 let settle_fast_us = abs(vecmax(1e6 * (time - 1u) * outside))
 let ibias_ua = final * 1e6
 let start_leg_pct = 100 * abs(leg[length(leg) - 1]) / final

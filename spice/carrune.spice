@@ -2,7 +2,8 @@
 
 .include lna_core.spice
 
-* Every C below is a wire or pad estimate until the blocks are drawn.
+* Every C below is a wire or pad estimate of the undrawn top level. The drawn
+* core brings its own wiring, MIM bottom plates and deep n-well from extraction.
 .subckt carrune VDD VSS RFIN RFOUT TEST_EN TEST_SEL ATEST_A ATEST_B
 xcore VDD VSS RFIN RFOUT VBN VBC VBP VBF lna_core
 xbias VDD VSS VBN VBC VBP VBF IREP IDET bias_beta

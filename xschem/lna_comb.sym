@@ -35,5 +35,11 @@ T {VBP} -115 13 0 0 0.2 0.2 {}
 B 5 -142.5 37.5 -137.5 42.5 {name=VBF dir=in}
 L 7 -140 40 -120 40 {}
 T {VBF} -115 33 0 0 0.2 0.2 {}
+B 5 137.5 17.5 142.5 22.5 {name=N2 dir=inout}
+L 7 140 20 120 20 {}
+T {N2} 115 13 0 1 0.2 0.2 {}
+B 5 137.5 37.5 142.5 42.5 {name=YF dir=inout}
+L 7 140 40 120 40 {}
+T {YF} 115 33 0 1 0.2 0.2 {}
 T {@symname} -100 -10 0 0 0.3 0.3 {}
 T {@name} -100 15 0 0 0.25 0.25 {}

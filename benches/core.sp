@@ -1,0 +1,31 @@
+* Carrune core gain bench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* Bias cell from its schematic netlist
+.include ../build/bench/bias_beta.spice
+
+* Core and its bias cell, 50-ohm port through the off-chip block, mixer load
+xcore vdd 0 rfin rfout vbn vbc vbp vbf lna_core
+xbias vdd 0 vbn vbc vbp vbf irep idet bias_beta
+vdd vdd 0 dc {vdd}
+vsrc src 0 dc 0 ac 1
+rport src port 50
+cblock port rfin 100p
+rmixer rfout 0 2k
+cmixer rfout 0 0.5p
+
+* Test-current outputs into the loads that the detectors and the mux present
+rirep irep 0 1k
+ridet idet 0 60k
+
+.control
+op
+let rfout_v = v(rfout)
+let iref_ua = @m.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+print rfout_v iref_ua
+ac lin 1 1e9 1e9
+let gain_db = db(2 * v(rfout) / v(src))
+print gain_db
+.endc
+.end
