@@ -9,9 +9,9 @@ LEAF_NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 CTRL_NETLIST := build/ctrl/carrune_ctrl.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test unit clean
+.PHONY: all netlists layout sim test unit plots clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(LEAF_NETLISTS) $(CTRL_NETLIST) build/bench/bias_beta.spice
 
@@ -37,15 +37,16 @@ $(CTRL_NETLIST): build/ctrl/carrune_ctrl.json scripts/ctrl_spice.tcl
 	tclsh scripts/ctrl_spice.tcl $< $@
 
 # Whole circuit at the typical corner
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/carrune.toml tone --corner tt
 
 # Unit tests of the measurement code
 unit:
 	tclsh tests/p1db.test
+	tclsh tests/iip3.test
 
 # Tests, then every configuration, then the open items
-test: netlists unit
+test: netlists layout unit
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -60,7 +61,6 @@ clean:
 
 # Core layout
 # The drawing script runs in batch Magic, and its own DRC count decides the result.
-.PHONY: layout
 layout: build/layout/lna_core.gds build/layout/lna_core_merged.spice
 
 build/layout/lna_core.gds: layout/lna_core.tcl
@@ -76,3 +76,46 @@ build/layout/lna_core_merged.spice: build/layout/lna_core.gds layout/lna_core_ex
 	  layout/lna_core_extract.tcl </dev/null >build/layout/lna_core_extract.log 2>&1 || true
 	@grep -q '^extract: wrote' build/layout/lna_core_extract.log && grep -q '^.subckt lna_core ' $@ || { rm -f $@; echo "extraction failed, see build/layout/lna_core_extract.log" >&2; exit 1; }
 	sed -i -E 's/ M=([0-9]+)$$/ mult=\1 m=\1/' $@
+
+# Datasheet plots from the last signoff run, and the layout picture
+plots: layout
+	python3 scripts/plot_datasheet.py
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/lna_core.gds doc/plots/layout.png
+
+# Crossing corners
+# The crossings stay out of CI, so their configuration sits in benches/ and not in
+# signoff/. signoff sim exits 1 whenever a row misses, so each run only logs its
+# status and the table script judges what the runs printed.
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSING_BENCHES := tone ac noise p1db detector stability startup testmode
+CROSSING_DETECTOR := --samples 0 --at pin_dbm=-22
+
+.PHONY: crossings
+crossings: netlists layout
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@corners="$$(tclsh scripts/crossings.tcl corners $(CROSSINGS_CONFIG))" || exit 1; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $$corners; do echo "$$bench $$corner"; done; \
+	done | xargs -P 6 -L 1 sh -c ' \
+	  extra=; if [ "$$0" = detector ]; then extra="$(CROSSING_DETECTOR)"; fi; \
+	  echo "crossings: running $$0 at $$1"; \
+	  signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 -j 1 $$extra --out build/crossings/$${0}_$$1 \
+	    >build/crossings/$${0}_$$1.log 2>&1; \
+	  echo "crossings: $$0 at $$1 finished, status $$?"'
+	tclsh scripts/crossings.tcl table $(CROSSINGS_CONFIG) build/crossings doc/crossings.md $(CROSSING_BENCHES)
+
+# Two-tone IIP3 of the extracted core
+# No row reads the twotone bench, so signoff run leaves it out. The page is
+# written from whatever sweeps exist, and the target fails after it when a
+# corner gave no figure.
+IIP3_CORNERS := tt ss_hot ff_hot
+
+.PHONY: iip3
+iip3: netlists layout
+	@mkdir -p build/iip3
+	@status=0; \
+	signoff sim signoff/carrune.toml twotone --corner $$(echo $(IIP3_CORNERS) | tr ' ' ,) -j 3 \
+	  --out build/iip3/sim || status=1; \
+	tclsh tcl/iip3_post.tcl --doc doc/iip3.md build/iip3/sim $(IIP3_CORNERS) || status=1; \
+	exit $$status

@@ -5,7 +5,7 @@
 
 * Tap ratio kin/kout of the detector pair and the fixed match constant, in dB
 .param tap_ratio_db=17.5012
-.param match_db=0.22
+.param match_db=0.08
 
 .include harness.spice
 

@@ -7,8 +7,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-AC = "build/signoff/carrune.sim.ac/spec/ac/{corner}/ac_sweep.txt"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+AC = "build/signoff/carrune/spec/ac/{corner}/ac_sweep.txt"
 P1DB = "build/signoff/carrune/spec/p1db/{corner}/p1db_sweep.txt"
 
 
@@ -25,7 +25,7 @@ def sweep(path):
 # Check that every run is there
 missing = [path.format(corner=c) for path in (AC, P1DB) for c in CORNERS if not os.path.isfile(path.format(corner=c))]
 if missing:
-    sys.exit("plot_datasheet: missing " + ", ".join(missing) + "; run the ac bench with signoff sim and the p1db bench with signoff run")
+    sys.exit("plot_datasheet: missing " + ", ".join(missing) + "; run signoff run signoff/carrune.toml first")
 
 # Gain and input match
 figure, (gain_axis, s11_axis) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
@@ -41,7 +41,7 @@ s11_axis.set_xlabel("Frequency (GHz)")
 gain_axis.legend(fontsize=8)
 gain_axis.grid(True, linewidth=0.3)
 s11_axis.grid(True, linewidth=0.3)
-figure.suptitle("Carrune gain and S11, schematic, ac bench", fontsize=10)
+figure.suptitle("Carrune gain and S11, extracted core, ac bench of signoff run", fontsize=10)
 figure.tight_layout()
 figure.savefig("doc/plots/gain_s11.png", dpi=90)
 print("wrote doc/plots/gain_s11.png")
@@ -55,7 +55,7 @@ axis.set_xlabel("Available input power (dBm)")
 axis.set_ylabel("Gain at 1 GHz (dB)")
 axis.grid(True, linewidth=0.3)
 axis.legend(fontsize=8)
-axis.set_title("Carrune compression, schematic, p1db bench", fontsize=10)
+axis.set_title("Carrune compression, extracted core, p1db bench of signoff run", fontsize=10)
 figure.tight_layout()
 figure.savefig("doc/plots/compression.png", dpi=90)
 print("wrote doc/plots/compression.png")

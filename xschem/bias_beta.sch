@@ -45,8 +45,8 @@ T {VBF line} 2400 80 0 0 0.3 0.3 {}
 T {22 unit fingers, 3.7 Iref} 2660 255 0 0 0.2 0.2 {}
 T {MF replica at MF current density, body on
 source in its own p-well, so RFOUT follows FL} 2660 395 0 0 0.2 0.2 {}
-T {About 0.8 kohm. Its I R rises with temperature
-while the M15 VGS falls, so FL stays near 0.69 V} 2560 535 0 0 0.2 0.2 {}
+T {About 0.7 kohm. Its I R rises with temperature
+while the M15 VGS falls, so FL stays near 0.68 V} 2560 535 0 0 0.2 0.2 {}
 T {Eleven units of M1 at 3.7 Iref} 2660 635 0 0 0.2 0.2 {}
 T {21 kohm} 3000 420 0 0 0.2 0.2 {}
 T {2 pF, bottom plate on VSS} 3230 370 0 0 0.2 0.2 {}
@@ -288,7 +288,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 420 0 0 {name=M12 W=15 L=1 nf=3 mult=1 a
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 280 0 0 {name=M13 W=440 L=4 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 420 0 0 {name=M14 W=2.8 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 660 0 0 {name=M15 W=55 L=1 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2520 560 0 0 {name=R7 W=1.41 L=2.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 560 0 0 {name=R7 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 560 0 0 {name=l32 lab=VSS}
 C {devices/lab_wire.sym} 2520 610 0 0 {name=l33 lab=FD}
 C {devices/lab_wire.sym} 120 490 0 0 {name=l34 lab=NR}

@@ -1,0 +1,468 @@
+#!/usr/bin/env tclsh
+# Carrune crossing-corner tables
+
+proc fail {message} {
+    puts stderr "crossings: error: $message"
+    exit 1
+}
+
+proc report {message} {
+    puts "crossings: $message"
+}
+
+proc read_text {path description} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $description: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read a TOML subset
+# Only what the sign-off files use is read: [[array]] and [table] headers, and
+# one-line keys holding a string, a number, a boolean, an array or an inline table.
+proc toml_value {text} {
+    set text [string trim $text]
+    if {[regexp {^"((?:[^"\\]|\\.)*)"} $text -> string]} {
+        return [subst -nocommands -novariables $string]
+    }
+    if {[string index $text 0] eq "\["} {
+        set items {}
+        foreach {-> quoted bare} [regexp -all -inline {"([^"]*)"|([-+0-9.eE]+)} $text] {
+            lappend items [expr {$quoted ne "" ? $quoted : $bare}]
+        }
+        return $items
+    }
+    if {[string index $text 0] eq "\{"} {
+        regexp {^\{[^\}]*\}} $text text
+        return $text
+    }
+    regsub {\s*#.*$} $text {} text
+    return $text
+}
+
+proc read_toml {path} {
+    set top [dict create]
+    set records {}
+    set current ""
+    set line_number 0
+    foreach line [split [read_text $path "configuration $path"] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[([\w.]+)\]\]} $line -> kind]} {
+            if {$current ne ""} {
+                lappend records $current
+            }
+            set current [dict create _kind $kind _file $path]
+            continue
+        }
+        if {[regexp {^\[([\w.]+)\]} $line -> table]} {
+            if {$current ne ""} {
+                lappend records $current
+            }
+            set current [dict create _kind $table _file $path]
+            continue
+        }
+        if {![regexp {^([\w-]+)\s*=\s*(.*)$} $line -> key text]} {
+            fail "$path:$line_number: cannot read \"$line\""
+        }
+        if {$current eq ""} {
+            dict set top $key [toml_value $text]
+        } else {
+            dict set current $key [toml_value $text]
+        }
+    }
+    if {$current ne ""} {
+        lappend records $current
+    }
+    return [list $top $records]
+}
+
+# Follow the includes
+proc read_config {path} {
+    lassign [read_toml $path] top records
+    if {[dict exists $top include]} {
+        foreach included [dict get $top include] {
+            lappend records {*}[read_config $included]
+        }
+    }
+    return $records
+}
+
+# Read printed figures
+# Every "name = number" line of the ngspice log and of the post script's log is a
+# figure, as signoff reads them. A log that reports an error or a failed measure
+# stops the table, since its figures cannot be trusted.
+proc read_figures {folder} {
+    set figures [dict create]
+    set run_log [file join $folder run.log]
+    if {![file exists $run_log]} {
+        fail "no run.log in $folder"
+    }
+    foreach path [list $run_log [file join $folder post.log]] {
+        if {![file exists $path]} {
+            continue
+        }
+        foreach line [split [read_text $path "log $path"] \n] {
+            if {[regexp -nocase {^\s*error|\mfailed\M|\mabort} $line]} {
+                fail "$path reports \"[string trim $line]\""
+            }
+            if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(?:\s|$)} \
+                    $line -> name value]} {
+                dict lappend figures $name $value
+            }
+        }
+    }
+    return $figures
+}
+
+# Judge one value
+# The margin is the distance inside the nearer bound, negative outside it.
+proc margin {value row} {
+    set margin Inf
+    if {[dict exists $row min]} {
+        set margin [expr {min($margin, $value - [dict get $row min])}]
+    }
+    if {[dict exists $row max]} {
+        set margin [expr {min($margin, [dict get $row max] - $value)}]
+    }
+    return $margin
+}
+
+proc limit_text {row} {
+    set parts {}
+    if {[dict exists $row min]} {
+        lappend parts "at least [dict get $row min]"
+    }
+    if {[dict exists $row max]} {
+        lappend parts "at most [dict get $row max]"
+    }
+    return [join $parts ", "]
+}
+
+proc number_text {value} {
+    if {$value == 0} {
+        return 0
+    }
+    return [format %.4g $value]
+}
+
+proc heading_text {row} {
+    set text [dict get $row name]
+    if {[dict exists $row unit] && [dict get $row unit] ne ""} {
+        append text " ([dict get $row unit])"
+    }
+    if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
+        append text ", stretch"
+    }
+    return $text
+}
+
+proc join_words {items} {
+    set count [llength $items]
+    if {$count < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# Parse arguments
+if {[llength $argv] >= 2 && [lindex $argv 0] eq "corners"} {
+    set mode corners
+    set config_path [lindex $argv 1]
+} elseif {[llength $argv] >= 5 && [lindex $argv 0] eq "table"} {
+    set mode table
+    lassign $argv -> config_path runs_path out_path
+    set benches [lrange $argv 4 end]
+} else {
+    fail "usage: tclsh scripts/crossings.tcl corners CONFIG | table CONFIG RUNS OUTPUT BENCH..."
+}
+
+# Take the crossing corners from the configuration itself
+set records [read_config $config_path]
+set corners {}
+foreach record $records {
+    if {[dict get $record _kind] eq "corner" && [dict get $record _file] eq $config_path} {
+        lappend corners $record
+    }
+}
+if {[llength $corners] == 0} {
+    fail "$config_path defines no corner of its own"
+}
+if {$mode eq "corners"} {
+    foreach corner $corners {
+        puts [dict get $corner name]
+    }
+    exit 0
+}
+
+# Collect the rows of the benches run
+# A row held at tt alone has a twin without the restriction or is a typical-only
+# stretch, so it is left out of the crossings.
+set rows [dict create]
+set typical_only {}
+set limits_files {}
+foreach record $records {
+    if {[dict get $record _kind] ne "spec"} {
+        continue
+    }
+    if {![regexp {^(\w+)\.(\w+)$} [dict get $record figure] -> bench figure]} {
+        continue
+    }
+    if {$bench ni $benches} {
+        continue
+    }
+    if {[dict exists $record corners] && [dict get $record corners] eq "tt"} {
+        lappend typical_only [dict get $record name]
+        continue
+    }
+    dict set record _figure $figure
+    dict lappend rows $bench $record
+    set file [dict get $record _file]
+    if {$file ni $limits_files} {
+        lappend limits_files $file
+    }
+}
+foreach bench $benches {
+    if {![dict exists $rows $bench]} {
+        fail "no row of $config_path reads a figure of bench $bench"
+    }
+}
+
+# Read every run
+set results [dict create]
+set settings [dict create]
+set sample_counts [dict create]
+set run_count 0
+foreach bench $benches {
+    report "reading $bench at [llength $corners] corners"
+    foreach corner $corners {
+        set corner_name [dict get $corner name]
+        set run $runs_path/${bench}_$corner_name
+        set folder $run/spec/$bench
+        if {![file isdirectory $folder]} {
+            fail "no run of $bench at $corner_name in $folder (see $run.log)"
+        }
+        set nominal {}
+        set samples {}
+        foreach path [lsort [glob -nocomplain -type d -directory $folder *]] {
+            if {[regexp {_sample_[0-9]+$} $path]} {
+                lappend samples $path
+            } else {
+                lappend nominal $path
+            }
+        }
+        if {[llength $nominal] != 1} {
+            fail "expected one nominal run of $bench at $corner_name in $folder, found [llength $nominal]"
+        }
+        set nominal [lindex $nominal 0]
+        set suffix [string range [file tail $nominal] [string length $corner_name] end]
+        if {[string range [file tail $nominal] 0 [string length $corner_name]-1] ne $corner_name} {
+            fail "run folder $nominal does not belong to corner $corner_name"
+        }
+        dict set settings $bench $suffix
+        dict set sample_counts $bench [llength $samples]
+        incr run_count
+
+        set nominal_figures [read_figures $nominal]
+        set sample_figures {}
+        foreach path $samples {
+            lappend sample_figures [read_figures $path]
+        }
+
+        # Judge sampled rows on every mismatch sample the run has
+        foreach row [dict get $rows $bench] {
+            set figure [dict get $row _figure]
+            set sources [list $nominal_figures]
+            if {[dict exists $row samples] && [llength $sample_figures] > 0} {
+                set sources $sample_figures
+            }
+            set values {}
+            foreach figures $sources {
+                if {![dict exists $figures $figure]} {
+                    fail "$bench at $corner_name printed no $figure (see $folder)"
+                }
+                lappend values {*}[dict get $figures $figure]
+            }
+            set worst [lindex $values 0]
+            foreach value $values {
+                if {[margin $value $row] < [margin $worst $row]} {
+                    set worst $value
+                }
+            }
+            dict set results $bench $corner_name [dict get $row name] \
+                [list $worst [expr {[margin $worst $row] < 0}]]
+        }
+    }
+}
+
+# Write the page
+set lines {}
+set tail_files {}
+foreach file $limits_files {
+    lappend tail_files "`$file`"
+}
+lappend lines "# Carrune crossing corners" ""
+lappend lines "This page was written by `scripts/crossings.tcl` from the $run_count runs of `make crossings` in `$runs_path/`, one folder `BENCH_CORNER/` for each bench and corner, with the output of `signoff sim` beside it in `BENCH_CORNER.log`." ""
+lappend lines "The five sign-off corners leave out the split-process corners and the corners where the passives sit at the other extreme from the devices. `make crossings` runs the shortest bench of each row once at each of these crossings with `signoff sim $config_path`, outside CI, so the figures are not a sign-off. The core is simulated from its extracted netlist and the other cells from their schematics. The limits are those of [join_words $tail_files]." ""
+lappend lines "Each table gives the worst value of every row on the bench at each corner, and a value outside its row's limit is marked (miss). The rows that name their corners do not name the crossings, so every row is judged at every crossing and both supply-current windows are shown. The rows held at tt alone ([join_words $typical_only]) are left out. You rerun the benches and this page with `make crossings`." ""
+
+lappend lines "## Corners" ""
+lappend lines "| Corner | Process | VDD (V) | Temperature (C) | R and C |"
+lappend lines "|---|---|---|---|---|"
+foreach corner $corners {
+    set passives typical
+    if {[dict exists $corner res]} {
+        set passives "[dict get $corner res] R, [dict get $corner cap] C"
+    }
+    lappend lines "| [dict get $corner name] | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] | $passives |"
+}
+lappend lines ""
+
+set figure_count 0
+set misses {}
+foreach bench $benches {
+    lappend lines "## $bench" ""
+    set notes {}
+    set suffix [dict get $settings $bench]
+    if {[regexp {^_(.+)_([^_]+)$} $suffix -> name value]} {
+        lappend notes "The bench was run at $name = $value."
+    }
+    set sampled {}
+    foreach row [dict get $rows $bench] {
+        if {[dict exists $row samples]} {
+            lappend sampled [dict get $row name]
+        }
+    }
+    if {[llength $sampled] > 0} {
+        set count [dict get $sample_counts $bench]
+        if {$count > 0} {
+            lappend notes "The [join_words $sampled] [expr {[llength $sampled] > 1 ? {rows take} : {row takes}}] the worst of $count mismatch samples."
+        } else {
+            lappend notes "Only the nominal sample was run, so [join_words $sampled] [expr {[llength $sampled] > 1 ? {are} : {is}}] judged on it alone."
+        }
+    }
+    if {[llength $notes] > 0} {
+        lappend lines [join $notes " "] ""
+    }
+
+    set header "| Corner |"
+    set rule "|---|"
+    set limit_row "| Limit |"
+    foreach row [dict get $rows $bench] {
+        append header " [heading_text $row] |"
+        append rule "---|"
+        append limit_row " [limit_text $row] |"
+    }
+    lappend lines $header $rule $limit_row
+    foreach corner $corners {
+        set corner_name [dict get $corner name]
+        set line "| $corner_name |"
+        foreach row [dict get $rows $bench] {
+            set row_name [dict get $row name]
+            lassign [dict get $results $bench $corner_name $row_name] value missed
+            incr figure_count
+            if {$missed} {
+                append line " [number_text $value] (miss) |"
+                lappend misses [list $bench $corner_name $value $row]
+            } else {
+                append line " [number_text $value] |"
+            }
+        }
+        lappend lines $line
+    }
+    lappend lines ""
+}
+
+# Tell the misses in words
+# Rows that read the same figure against the same limit are told together, with
+# any other row on that figure that holds where they miss.
+lappend lines "## Misses" ""
+set miss_count 0
+set groups [dict create]
+foreach entry $misses {
+    lassign $entry bench corner_name value row
+    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    set key [list [dict get $row _figure] [limit_text $row] $unit]
+    dict lappend groups $key $entry
+    incr miss_count
+}
+if {$miss_count == 0} {
+    lappend lines "Every one of the $figure_count values meets its row's limit at every crossing corner."
+} else {
+    set sentences [list "$miss_count of the $figure_count values are outside their row's limit."]
+    dict for {key entries} $groups {
+        lassign $key figure limit unit
+        set unit_text [expr {$unit eq "" ? "" : " $unit"}]
+        set row_names {}
+        set corner_values [dict create]
+        set others {}
+        set other_limits {}
+        set others_hold 1
+        foreach entry $entries {
+            lassign $entry bench corner_name value row
+            if {[dict get $row name] ni $row_names} {
+                lappend row_names [dict get $row name]
+            }
+            dict lappend corner_values $corner_name $value
+            set held 0
+            foreach other [dict get $rows $bench] {
+                if {[dict get $other _figure] ne $figure || [limit_text $other] eq $limit} {
+                    continue
+                }
+                lassign [dict get $results $bench $corner_name [dict get $other name]] -> other_missed
+                if {!$other_missed} {
+                    set held 1
+                    if {[dict get $other name] ni $others} {
+                        lappend others [dict get $other name]
+                        lappend other_limits [limit_text $other]
+                    }
+                }
+            }
+            if {!$held} {
+                set others_hold 0
+            }
+        }
+        set places {}
+        dict for {corner_name values} $corner_values {
+            set values [lsort -real $values]
+            if {[llength $values] == 1} {
+                lappend places "$corner_name ([number_text [lindex $values 0]]$unit_text)"
+            } else {
+                lappend places "$corner_name ([number_text [lindex $values 0]] to [number_text [lindex $values end]]$unit_text)"
+            }
+        }
+        if {[llength $row_names] == 1} {
+            set sentence "The [lindex $row_names 0] row ($limit$unit_text) is missed at [join_words $places]."
+        } else {
+            set sentence "The [join_words $row_names] rows ($limit$unit_text) are missed at [join_words $places]."
+        }
+        if {$others_hold && [llength $others] > 0} {
+            set noun [expr {[llength $others] > 1 ? {rows} : {row}}]
+            set other_limits [lsort -unique $other_limits]
+            if {[llength $other_limits] == 1} {
+                append noun " ([lindex $other_limits 0]$unit_text)"
+            }
+            append sentence " Every one of these values meets the [join_words $others] $noun, which read the same figure."
+        }
+        lappend sentences $sentence
+    }
+    lappend lines [join $sentences " "]
+}
+lappend lines ""
+
+set temporary $out_path.tmp
+if {[catch {
+    set channel [open $temporary w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $out_path
+} message]} {
+    file delete -force $temporary
+    fail "cannot write $out_path: $message"
+}
+report "wrote $out_path from $run_count runs, $figure_count values, $miss_count misses"

@@ -1,5 +1,5 @@
 # Supply current spread under mismatch
 
-In the detector bench's mismatch samples the supply current ranges from 5.2 to 9.0 mA, about ±12% around each corner's nominal value. MN1 (60 fingers) and MN2 (120 fingers) copy the VBN diode of bias_beta, which has only two fingers, so the diode's threshold mismatch reaches the core multiplied by the mirror gain. The gain spread it causes is ±0.12 dB and the detector row is unaffected, because the detector pair and the .ac reference see the same sample.
+MN1 and MN2 copy the VBN replica of bias_beta. In the first circuit the replica was a two-finger diode feeding 180 core fingers, and six mismatch samples spread the supply current by about ±12% around each corner's value. The supply-current rows of the project were first written with a 6 mA floor and missed at ss_cold and in one sample. Their floor is 4.5 mA, which still fails a dead or partly started bias by a wide margin.
 
-The supply-current rows of the project were first written with a 6 mA floor, taken from the tt figure, and missed at ss_cold (5.9 mA nominal) and in one mismatch sample (5.2 mA). Their floor is 4.5 mA, which still fails a dead or partly started bias by a wide margin. A larger VBN diode (eight fingers at a quarter of the current density) would cut the spread by half at 0.3 mA more bias current.
+The replica is now eight MN2 fingers at MN2's current density, and the PMOS mirror units of the bias cell are 20/4 instead of 10/2 for half their threshold mismatch. The remaining spread is about ±5% (sigma 0.4 mA at tt), and most of it is the threshold mismatch of the eight replica fingers times MN2's gm/Id of 14. At tt the highest of six samples in detector mode is 9.93 mA against the 10 mA ceiling, so the core currents were not raised further for noise figure. A replica of 16 fingers would halve the spread again at 0.3 mA more bias current.
