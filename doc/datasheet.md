@@ -13,8 +13,8 @@ Figures from the `devices` bench at tt (1.8 V, 27 C), schematic netlist. The mar
 | MP1 | pfet_01v8_lvt, 28 fingers of 4/0.35 | 3.36 | 0.43 |
 | MN1 | nfet_01v8_lvt, 56 fingers of 2.5/0.15 | 3.36 | 0.71 |
 | MN2 | nfet_01v8_lvt, 132 fingers of 2.5/0.15 | 4.63 | 0.17 |
-| MNC | nfet_01v8_lvt, 300 fingers of 2.5/0.15 | 2.93 | 0.32 |
-| MF | nfet_01v8_lvt, 30 fingers of 2.8/0.25, own p-well | 3.28 | 0.89 |
+| MNC | nfet_01v8_lvt, 300 fingers of 2.5/0.15 | 2.93 | 0.31 |
+| MF | nfet_01v8_lvt, 30 fingers of 2.8/0.25, own p-well | 3.28 | 0.90 |
 | MPB | pfet_01v8_lvt, 30 fingers of 5/0.5, into N2 | 1.70 | 1.13 |
 
 Every core device is in saturation at every corner. The least margin is MNC's 0.18 V at ff_hot. From the `ac` bench on the extracted core, RFIN sits at 0.87 V and RFOUT at 0.70 V at tt, VBF is 1.53 V, MF's VGS 0.83 V, and the VBF replica's feed keeps 0.27 V (0.18 V at ss_cold, 0.19 V at ss_hot). The output impedance of the chip alone is 47 ohm at 1 GHz and 45 ohm at 2 GHz.
@@ -47,7 +47,7 @@ Gain at 1 GHz against available input power, `p1db` bench of `signoff run`, extr
 
 ![Compression](plots/compression.png)
 
-At -20 dBm MF never cuts off. Its least current over the tone is 1.69 mA of a 3.34 mA mean at tt and 0.90 mA of 2.60 mA at ss_cold (`devices` bench, schematic).
+At -20 dBm MF never cuts off. Its least current over the tone is 1.68 mA of a 3.33 mA mean at tt and 0.90 mA of 2.60 mA at ss_cold (`devices` bench, schematic).
 
 ## Production test
 
