@@ -9,7 +9,7 @@ LEAF_NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 CTRL_NETLIST := build/ctrl/carrune_ctrl.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout sim test unit plots clean
+.PHONY: all netlists layout sim test unit plots clean model logic flow
 
 all: netlists layout
 
@@ -40,10 +40,24 @@ $(CTRL_NETLIST): build/ctrl/carrune_ctrl.json scripts/ctrl_spice.tcl
 sim: netlists layout
 	signoff sim signoff/carrune.toml tone --corner tt
 
-# Unit tests of the measurement code
+# Unit tests of the measurement code and the model testbench
 unit:
 	tclsh tests/p1db.test
 	tclsh tests/iip3.test
+	tclsh tests/model_fit.test
+	tclsh tests/model_tb.test
+
+# Model fitted at the typical corner
+model: netlists layout
+	signoff sim signoff/carrune.toml model --corner tt
+
+# Test-mode logic bench and reset test
+logic: build/ctrl/carrune_ctrl.json
+	tclsh scripts/logic_bench.tcl
+
+# Physical flow of the mode logic
+flow:
+	tclsh flow/run_flow.tcl
 
 # Tests, then every configuration, then the open items
 test: netlists layout unit
@@ -78,8 +92,9 @@ build/layout/lna_core_merged.spice: build/layout/lna_core.gds layout/lna_core_ex
 	sed -i -E 's/ M=([0-9]+)$$/ mult=\1 m=\1/' $@
 
 # Datasheet plots from the last signoff run, and the layout picture
+PLOT_RUN ?= build/signoff/carrune
 plots: layout
-	python3 scripts/plot_datasheet.py
+	python3 scripts/plot_datasheet.py $(PLOT_RUN)
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/lna_core.gds doc/plots/layout.png
 
 # Crossing corners

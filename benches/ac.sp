@@ -67,6 +67,25 @@ meas ac cin_2g_ff find cin_ff at=2e9
 * Keep the sweep for the datasheet plots
 wrdata ac_sweep.txt gain s11 match
 
+* Extra capacitance at RFIN (pad and ESD) that keeps S11 at -8 dB or better
+* The chip's own input impedance is taken from behind the block, a shunt C is
+* added in 10 fF steps up to 2 pF, and the search stops at the first step that misses.
+let block = 1 / j(2 * pi * frequency * 100p)
+let zchip = zin - block
+let extra = 0
+let rfin_margin_ff = -1
+while extra < 2.001p
+  let zshunt = 1 / (1 / zchip + j(2 * pi * frequency * extra))
+  let gamma_extra = (zshunt + block - 50) / (zshunt + block + 50)
+  let worst_s11 = vecmax(db(gamma_extra))
+  if worst_s11 > -8
+    break
+  end
+  let rfin_margin_ff = extra * 1e15
+  let extra = extra + 10f
+end
+print rfin_margin_ff
+
 * Output impedance of the chip alone, driven from RFOUT with the port quiet
 alter vsrc ac = 0
 alter iprobe ac = 1

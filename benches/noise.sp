@@ -24,10 +24,18 @@ let idd_ma = -i(vdd) * 1e3
 print iref_ua idd_ma
 
 * Noise figure against a 50-ohm source at 290 K, whatever the circuit temperature
-* The port resistor is noiseless, so all of inoise is the chip's own.
-noise v(rfout) vsrc lin 1 1e9 1e9 1
+* The port resistor is noiseless, so all of inoise is the chip's own. The sweep
+* steps by 50 MHz from 100 MHz, so its 19th point is 1 GHz. The spectra are in
+* noise1, while the analysis leaves its integrated plot current.
+noise v(rfout) vsrc lin 39 1e8 2e9 1
+setplot noise1
 let source = 4 * 1.380649e-23 * 290 * 50
-let nf_db = 10 * log10(1 + inoise_spectrum^2 / source)
-print nf_db
+let nf_curve = 10 * log10(1 + inoise_spectrum^2 / source)
+let nf_db = nf_curve[18]
+let nf_frequency_ghz = frequency[18] / 1e9
+print nf_db nf_frequency_ghz
+
+* Keep the band for the datasheet plot
+wrdata noise_sweep.txt nf_curve
 .endc
 .end

@@ -8,8 +8,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-AC = "build/signoff/carrune/spec/ac/{corner}/ac_sweep.txt"
-P1DB = "build/signoff/carrune/spec/p1db/{corner}/p1db_sweep.txt"
+RUN = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/carrune"
+AC = RUN + "/spec/ac/{corner}/ac_sweep.txt"
+P1DB = RUN + "/spec/p1db/{corner}/p1db_sweep.txt"
+NOISE = RUN + "/spec/noise/{corner}/noise_sweep.txt"
+VALUES = RUN + "/spec/values.csv"
 
 
 def columns(path):
@@ -23,7 +26,8 @@ def sweep(path):
 
 
 # Check that every run is there
-missing = [path.format(corner=c) for path in (AC, P1DB) for c in CORNERS if not os.path.isfile(path.format(corner=c))]
+missing = [path.format(corner=c) for path in (AC, P1DB, NOISE) for c in CORNERS if not os.path.isfile(path.format(corner=c))]
+missing += [VALUES] if not os.path.isfile(VALUES) else []
 if missing:
     sys.exit("plot_datasheet: missing " + ", ".join(missing) + "; run signoff run signoff/carrune.toml first")
 
@@ -59,3 +63,48 @@ axis.set_title("Carrune compression, extracted core, p1db bench of signoff run",
 figure.tight_layout()
 figure.savefig("doc/plots/compression.png", dpi=90)
 print("wrote doc/plots/compression.png")
+
+# Noise figure across the band
+figure, axis = plt.subplots(figsize=(6, 3.5))
+for corner in CORNERS:
+    data = columns(NOISE.format(corner=corner))
+    axis.plot([f / 1e9 for f in data[0]], data[1], label=corner)
+axis.axhline(4, color="grey", linestyle="--", linewidth=0.8)
+axis.set_xlabel("Frequency (GHz)")
+axis.set_ylabel("Noise figure, 290 K source (dB)")
+axis.grid(True, linewidth=0.3)
+axis.legend(fontsize=8)
+axis.set_title("Carrune noise figure, extracted core, noise bench of signoff run", fontsize=10)
+figure.tight_layout()
+figure.savefig("doc/plots/noise_figure.png", dpi=90)
+print("wrote doc/plots/noise_figure.png")
+
+# Detector gain error against input power, every mismatch sample
+errors = {}
+for line in open(VALUES):
+    fields = line.strip().split(",")
+    if fields[0] != "detector_gain":
+        continue
+    where = fields[1].split()
+    corner = where[0]
+    power = float(where[1].split("=")[1])
+    errors.setdefault(corner, []).append((power, float(fields[2])))
+if sorted(errors) != sorted(CORNERS):
+    sys.exit("plot_datasheet: detector_gain values are missing for some corners in " + VALUES)
+figure, axis = plt.subplots(figsize=(6, 3.5))
+for index, corner in enumerate(CORNERS):
+    points = sorted(errors[corner])
+    offset = (index - 2) * 0.15
+    axis.plot([p + offset for p, _ in points], [e for _, e in points], linestyle="none",
+              marker="o", markersize=3, label=corner)
+axis.axhline(1, color="grey", linestyle="--", linewidth=0.8)
+axis.axhline(-1, color="grey", linestyle="--", linewidth=0.8)
+axis.set_xlabel("Available input power (dBm), corners set apart by 0.15 dB")
+axis.set_ylabel("Detector gain less .ac gain (dB)")
+axis.set_ylim(-1.2, 1.2)
+axis.grid(True, linewidth=0.3)
+axis.legend(fontsize=8, ncol=5)
+axis.set_title("Carrune tester's gain error, 6 mismatch samples, detector bench", fontsize=10)
+figure.tight_layout()
+figure.savefig("doc/plots/detector_error.png", dpi=90)
+print("wrote doc/plots/detector_error.png")

@@ -1,5 +1,7 @@
 # Two-tone third-order intercept
 
+source [file join [file dirname [file normalize [info script]]] sweep.tcl]
+
 namespace eval iip3 {
     namespace export read_sweep find
 
@@ -15,17 +17,11 @@ namespace eval iip3 {
 # IM3_HIGH_DBM": the input level per tone, then the two fundamentals and the
 # lower and upper IM3 products at the output. Blank lines and lines starting
 # with # are skipped. Levels may come in any order and are returned sorted.
-# Anything else, nan and inf included, is an error, so a truncated or garbled
-# simulation log never turns into a figure.
+# Anything else, a number that is not a finite decimal included, is an error,
+# so a truncated or garbled simulation log never turns into a figure.
 proc iip3::read_sweep {path} {
-    if {![file readable $path]} {
-        error "iip3: sweep file $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [sweep::read_lines $path iip3]
 
-    set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set points {}
     set seen [dict create]
     set number 0
@@ -36,14 +32,14 @@ proc iip3::read_sweep {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $text]
-        set valid [expr {[llength $words] == 5}]
-        foreach word $words {
-            if {![regexp $number_pattern $word]} {
-                set valid 0
-            }
+        set expected "iip3: $path line $number: expected 'PIN_DBM FUND_LOW_DBM FUND_HIGH_DBM IM3_LOW_DBM IM3_HIGH_DBM', got '$text'"
+        if {[llength $words] != 5} {
+            error $expected
         }
-        if {!$valid} {
-            error "iip3: $path line $number: expected 'PIN_DBM FUND_LOW_DBM FUND_HIGH_DBM IM3_LOW_DBM IM3_HIGH_DBM', got '$text'"
+        foreach word $words {
+            if {![sweep::is_decimal $word]} {
+                error "$expected ('$word' is not a finite decimal number)"
+            }
         }
         set level [expr {double([lindex $words 0])}]
         if {[dict exists $seen $level]} {

@@ -1,5 +1,7 @@
 # Input 1 dB compression point
 
+source [file join [file dirname [file normalize [info script]]] sweep.tcl]
+
 namespace eval p1db {
     namespace export read_sweeps find worst
 }
@@ -7,15 +9,11 @@ namespace eval p1db {
 # Read a sweep file
 #
 # Each sweep starts with a line "sweep LABEL" and holds lines "PIN_DBM GAIN_DB".
-# Blank lines and lines starting with # are skipped. Anything else is an error,
-# so a truncated or garbled simulation log never turns into a figure.
+# Blank lines and lines starting with # are skipped. Anything else, a number
+# that is not a finite decimal included, is an error, so a truncated or garbled
+# simulation log never turns into a figure.
 proc p1db::read_sweeps {path} {
-    if {![file readable $path]} {
-        error "p1db: sweep file $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [sweep::read_lines $path p1db]
 
     set sweeps [dict create]
     set label ""
@@ -41,12 +39,16 @@ proc p1db::read_sweeps {path} {
         if {$label eq ""} {
             error "p1db: $path line $number: a point comes before any 'sweep LABEL' line"
         }
-        if {[llength $words] != 2
-            || ![string is double -strict [lindex $words 0]]
-            || ![string is double -strict [lindex $words 1]]} {
-            error "p1db: $path line $number: expected 'PIN_DBM GAIN_DB', got '$text'"
+        set expected "p1db: $path line $number: expected 'PIN_DBM GAIN_DB', got '$text'"
+        if {[llength $words] != 2} {
+            error $expected
         }
-        dict lappend sweeps $label $words
+        foreach word $words {
+            if {![sweep::is_decimal $word]} {
+                error "$expected ('$word' is not a finite decimal number)"
+            }
+        }
+        dict lappend sweeps $label [lmap word $words {expr {double($word)}}]
     }
     if {[dict size $sweeps] == 0} {
         error "p1db: $path holds no sweep"

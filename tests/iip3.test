@@ -93,6 +93,14 @@ test fail-nan "a product that is not a number" -body {
     sweep_of nan.txt
 } -returnCodes error -match glob -result "*line 5: expected*got '-37.0 -19.0 -19.0 nan -85.0'*"
 
+test fail-overflow "a product that overflows to Inf" -body {
+    sweep_of overflow.txt
+} -returnCodes error -match glob -result "iip3: *overflow.txt line 5: expected*got '-37.0 -19.0 -19.0 1e400 -85.0' ('1e400' is not a finite decimal number)"
+
+test fail-octal "a level with a leading zero is not read as octal" -body {
+    sweep_of octal.txt
+} -returnCodes error -match glob -result "iip3: *octal.txt line 6: expected*got '-034 -16.0 -16.0 -76.0 -76.0' ('-034' is not a finite decimal number)"
+
 test fail-twice "a level that appears twice" -body {
     sweep_of twice.txt
 } -returnCodes error -match glob -result "*line 6: level -40.0 dBm appears twice*"

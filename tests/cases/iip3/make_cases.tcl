@@ -76,3 +76,9 @@ write short.txt "two levels only" \
 write twice.txt "one level twice" \
     [list "-40.0 -22.0 -22.0 -94.0 -94.0" "-35.0 -17.0 -17.0 -79.0 -79.0" \
          "-40.0 -22.0 -22.0 -94.0 -94.0" "-30.0 -12.0 -12.0 -64.0 -64.0"]
+write overflow.txt "a product that overflows a double" \
+    [list "-40.0 -22.0 -22.0 -94.0 -94.0" "-37.0 -19.0 -19.0 1e400 -85.0" \
+         "-34.0 -16.0 -16.0 -76.0 -76.0"]
+write octal.txt "a level with a leading zero, which Tcl reads as octal" \
+    [list "-40.0 -22.0 -22.0 -94.0 -94.0" "-37.0 -19.0 -19.0 -85.0 -85.0" \
+         "-034 -16.0 -16.0 -76.0 -76.0" "-31.0 -13.0 -13.0 -67.0 -67.0"]

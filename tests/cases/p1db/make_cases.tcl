@@ -16,6 +16,13 @@ proc cubic {label gain p1db first last step} {
     return $lines
 }
 
+# Write the cubic sweep with one gain replaced by a word
+#
+# The word lands on the point at -26 dBm, line 6 of the file.
+proc spoiled {label word} {
+    return [lreplace [cubic $label 17.0 -15.0 -30.0 -8.0 2.0] 3 3 "-26.0 $word"]
+}
+
 proc write {name header lines} {
     set channel [open [file join [file dirname [info script]] $name] w]
     puts $channel "# $header"
@@ -39,3 +46,8 @@ write worst_first.txt "two sweeps, the lower 1 dB point first" \
     [concat [cubic low 17.0 -15.0 -30.0 -8.0 2.0] [cubic high 17.0 -12.0 -30.0 -4.0 2.0]]
 write worst_last.txt "two sweeps, the lower 1 dB point last" \
     [concat [cubic high 17.0 -12.0 -30.0 -4.0 2.0] [cubic low 17.0 -15.0 -30.0 -8.0 2.0]]
+write hex.txt "a gain written in hex" [spoiled hex 0x11]
+write octal.txt "a gain with a leading zero, which Tcl reads as octal" [spoiled octal 017]
+write nan.txt "a gain that came out as NaN" [spoiled nan NaN]
+write inf.txt "a gain that came out as Inf" [spoiled inf Inf]
+write overflow.txt "a gain that overflows a double" [spoiled overflow 1e400]

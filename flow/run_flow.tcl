@@ -1,0 +1,175 @@
+#!/usr/bin/env tclsh
+# carrune_ctrl physical flow
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set config [file join $root flow config.mk]
+set sdc [file join $root flow carrune_ctrl.sdc]
+set corner_script [file join $root flow corner_sta.tcl]
+
+proc say {message} {
+  puts "flow: $message"
+  flush stdout
+}
+
+proc fail {message} {
+  puts stderr "flow: $message"
+  exit 1
+}
+
+# Read a log's last lines, for a failure message
+proc last_lines {file count} {
+  if {[catch {open $file r} channel]} {
+    return ""
+  }
+  set lines [split [string trimright [read $channel]] "\n"]
+  close $channel
+  return [join [lrange $lines end-[expr {$count - 1}] end] "\n"]
+}
+
+# Accept only a finite decimal figure
+proc figure {name value} {
+  if {![regexp {^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value]
+      || abs($value) > 1e6} {
+    fail "$name is not a finite figure: '$value'"
+  }
+  return $value
+}
+
+# Check tools and kit
+foreach name {FLOW_HOME PDK_ROOT} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    fail "$name is not set"
+  }
+}
+foreach tool {make openroad yosys klayout} {
+  if {[auto_execok $tool] eq ""} {
+    fail "$tool is not installed"
+  }
+}
+set makefile [file join $::env(FLOW_HOME) Makefile]
+if {![file isfile $makefile]} {
+  fail "no stock flow Makefile in $::env(FLOW_HOME)"
+}
+
+# Pick the work folder
+if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+  set work [file normalize $::env(SIGNOFF_DIR)]
+} else {
+  set work [file join $root build flow]
+}
+file mkdir $work
+set make [list make -f $makefile DESIGN_CONFIG=$config WORK_HOME=$work FLOW_VARIANT=base]
+
+# Read the flow's folders and corners
+set names {RESULTS_DIR REPORTS_DIR LOG_DIR OBJECTS_DIR SLOW_LIB_FILES FAST_LIB_FILES}
+if {[catch {exec {*}$make --no-print-directory {*}[lmap name $names {string cat print- $name}] 2>@1} printed]} {
+  fail "the stock flow cannot read $config: $printed"
+}
+foreach line [split $printed "\n"] {
+  if {[regexp {^([A-Z_]+): (.*)$} $line -> name value]} {
+    set setting($name) [string trim $value]
+  }
+}
+foreach name $names {
+  if {![info exists setting($name)] || $setting($name) eq ""} {
+    fail "the stock flow gave no $name"
+  }
+}
+foreach file [concat $setting(SLOW_LIB_FILES) $setting(FAST_LIB_FILES)] {
+  if {![file isfile $file]} {
+    fail "Liberty file $file is missing"
+  }
+}
+
+# Clear the last run
+# The stock flow rebuilds only what is older than its inputs, and it does not
+# track config.mk, so every run starts from empty folders.
+foreach name {RESULTS_DIR REPORTS_DIR LOG_DIR OBJECTS_DIR} {
+  set folder [file normalize $setting($name)]
+  if {[string first $work/ $folder] != 0} {
+    fail "$name ($folder) lies outside $work"
+  }
+  file delete -force $folder
+}
+
+# Run the stock flow
+set flow_log [file join $work flow.log]
+say "running the stock flow in $work (log $flow_log)"
+set log [open $flow_log w]
+set channel [open |[concat $make [list 2>@1]] r]
+while {[gets $channel line] >= 0} {
+  puts $log $line
+  if {[regexp {^Running \S+, stage (\S+)} $line -> stage]} {
+    say "stage $stage"
+  } elseif {[regexp {scripts/synth\.sh \S*/(\S+)\.tcl} $line -> step]} {
+    say "stage $step"
+  } elseif {[regexp {scripts/klayout\.sh} $line]} {
+    say "stage GDS merge"
+  }
+}
+set status [catch {close $channel} message]
+close $log
+if {$status} {
+  fail "the stock flow failed:\n[last_lines $flow_log 20]"
+}
+say "stock flow finished"
+
+# Count route violations
+# The router's report is empty when routing is clean, so its count is checked
+# against the last figure in the route log.
+set drc_report [file join $setting(REPORTS_DIR) 5_route_drc.rpt]
+set route_log [file join $setting(LOG_DIR) 5_2_route.log]
+foreach file [list $drc_report $route_log] {
+  if {![file isfile $file]} {
+    fail "$file is missing"
+  }
+}
+set channel [open $drc_report r]
+set violations [regexp -all -line {^\s*violation type:} [read $channel]]
+close $channel
+set channel [open $route_log r]
+set logged [regexp -all -inline -line {Number of violations = ([0-9]+)\.} [read $channel]]
+close $channel
+if {[llength $logged] == 0} {
+  fail "$route_log gives no violation count"
+}
+if {[lindex $logged end] != $violations} {
+  fail "route log gives [lindex $logged end] violations, $drc_report lists $violations"
+}
+say "detailed route: $violations violations"
+
+# Time each corner alone
+set ::env(STA_RESULTS) $setting(RESULTS_DIR)
+set ::env(STA_SDC) $sdc
+foreach corner {slow fast} {
+  set key [string toupper $corner]_LIB_FILES
+  set ::env(STA_LIBERTY) $setting($key)
+  set sta_log [file join $work sta_$corner.log]
+  say "timing the $corner corner ([file tail [lindex $setting($key) 0]])"
+  set status [catch {exec openroad -no_init -exit $corner_script >$sta_log 2>@1}]
+  if {$status} {
+    fail "timing of the $corner corner failed:\n[last_lines $sta_log 10]"
+  }
+  set channel [open $sta_log r]
+  set text [read $channel]
+  close $channel
+  foreach name {setup_slack_ns hold_slack_ns cell_count core_area_um2 design_area_um2} {
+    if {![regexp -line "^result $name (\\S+)\$" $text -> value]} {
+      fail "$sta_log gives no $name"
+    }
+    set result($corner,$name) [figure "$name at the $corner corner" $value]
+  }
+  say [format "%s corner: setup slack %.3f ns, hold slack %.3f ns" $corner \
+      $result($corner,setup_slack_ns) $result($corner,hold_slack_ns)]
+}
+
+# Report figures
+# Slack is the worse of the two corners. Cells and areas come from the one layout.
+set setup [expr {min($result(slow,setup_slack_ns), $result(fast,setup_slack_ns))}]
+set hold [expr {min($result(slow,hold_slack_ns), $result(fast,hold_slack_ns))}]
+puts [format "setup_slack_ns = %.4f" $setup]
+puts [format "hold_slack_ns = %.4f" $hold]
+puts "route_violations = $violations"
+puts [format "cell_count = %d" $result(slow,cell_count)]
+puts [format "core_area_um2 = %.2f" $result(slow,core_area_um2)]
+puts [format "design_area_um2 = %.2f" $result(slow,design_area_um2)]

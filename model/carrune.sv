@@ -1,0 +1,114 @@
+// Carrune real-number model
+
+`timescale 1ps / 1fs
+
+module carrune #(
+    // Chain, fitted at one corner from the transistor runs
+    parameter real A1 = 7.67,                  // V/V on the available source voltage
+    parameter real A3 = -5.9,                  // V/V^3
+    parameter real NOISE_DENSITY = 4.2e-10,    // V/rtHz, input-referred, available-voltage plane
+    parameter real RFIN_RATIO = 0.98,          // |V(RFIN)| over the available source voltage
+    parameter real RFOUT_DC = 0.70,            // V
+
+    // Detector pair
+    parameter real TAP_IN = 15.0 / 16.0,       // capacitive taps, unit-capacitor ratios of det_pair
+    parameter real TAP_OUT = 2.0 / 16.0,
+    parameter real DET_IN_QUIET = 0.60,        // V at ATEST_A with no tone
+    parameter real DET_OUT_QUIET = 0.60,       // V at ATEST_B with no tone
+    parameter real DET_IN_SLOPE = 1.0,         // V of shift per V^2 of tap amplitude
+    parameter real DET_OUT_SLOPE = 1.0,
+    parameter real DET_TAU_PS = 100e3,         // detector output time constant
+
+    // Bias replica into ATEST_A held at 0.9 V
+    parameter real REPLICA_AMPS = 31.8e-6,
+
+    // Sampling of rfin and the noise source
+    parameter real SAMPLE_RATE_HZ = 16e9,
+    parameter integer NOISE_SEED = 1
+) (
+    input  real  rfin,
+    output real  rfout,
+    input  wire  test_en,
+    input  wire  test_sel,
+    output real  atest_a_volts,
+    output real  atest_b_volts,
+    output real  atest_a_amps,
+    output logic atest_a_driven,
+    output logic atest_b_driven
+);
+
+  localparam real SAMPLE_PS = 1e12 / SAMPLE_RATE_HZ;
+
+  // Pins left open read low through the on-chip pull-downs
+  pulldown (test_en);
+  pulldown (test_sel);
+
+  // Mode decoder, the same RTL as the chip
+  logic det_en, det_en_b, mux_det, mux_det_b, mux_bias, mux_bias_b;
+
+  carrune_ctrl ctrl (
+      .test_en   (test_en),
+      .test_sel  (test_sel),
+      .det_en    (det_en),
+      .det_en_b  (det_en_b),
+      .mux_det   (mux_det),
+      .mux_det_b (mux_det_b),
+      .mux_bias  (mux_bias),
+      .mux_bias_b(mux_bias_b)
+  );
+
+  // Input-referred noise, white up to half the sample rate
+  real noise_rms;
+  integer noise_state;
+  real noise;
+
+  initial begin
+    noise_rms   = NOISE_DENSITY * $sqrt(SAMPLE_RATE_HZ / 2.0);
+    noise_state = NOISE_SEED;
+    noise       = 0.0;
+  end
+
+  // Amplifier and square-law detectors, one sample at a time
+  // The model samples rfin half a period after each source update, so it never
+  // races the testbench that drives it.
+  // A tap voltage v shifts its detector by 2 k <v^2>, which is k A^2 for a sine
+  // of amplitude A, so the slopes are those of the transistor pair at one tone.
+  real x, signal_out, tap_in, tap_out, settle;
+  real in_shift, out_shift;
+
+  initial begin
+    in_shift   = 0.0;
+    out_shift  = 0.0;
+    signal_out = 0.0;
+    rfout      = RFOUT_DC;
+    settle     = SAMPLE_PS / DET_TAU_PS;
+    #(SAMPLE_PS / 2.0);
+    forever begin
+      noise      = noise_rms * $dist_normal(noise_state, 0, 1000000) / 1.0e6;
+      x          = rfin + noise;
+      signal_out = A1 * x + A3 * x * x * x;
+      rfout      = RFOUT_DC + signal_out;
+
+      tap_in  = TAP_IN * RFIN_RATIO * rfin;
+      tap_out = TAP_OUT * signal_out;
+      if (det_en === 1'b1) begin
+        in_shift  = in_shift + settle * (2.0 * DET_IN_SLOPE * tap_in * tap_in - in_shift);
+        out_shift = out_shift + settle * (2.0 * DET_OUT_SLOPE * tap_out * tap_out - out_shift);
+      end else begin
+        in_shift  = 0.0;
+        out_shift = 0.0;
+      end
+      #(SAMPLE_PS);
+    end
+  end
+
+  // Test mux onto the analog pins
+  always @* begin
+    atest_a_driven = mux_det | mux_bias;
+    atest_b_driven = mux_det;
+    atest_a_volts  = mux_det ? DET_IN_QUIET + in_shift : 0.0;
+    atest_b_volts  = mux_det ? DET_OUT_QUIET + out_shift : 0.0;
+    atest_a_amps   = mux_bias ? REPLICA_AMPS : 0.0;
+  end
+
+endmodule
