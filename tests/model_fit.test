@@ -57,7 +57,7 @@ test square-2 "unequal residuals give the same worst in both orders" -body {
 } -result {1 1}
 
 test figures-1 "the last value of a name counts" -body {
-    dict get [model_fit::read_figures [file join $cases figures.log]] gain_db
+    dict get [model_fit::read_figures [file join $cases figures_log.txt]] gain_db
 } -result 17.7
 
 # Inputs that must fail
@@ -82,12 +82,12 @@ test fail-missing "a missing sweep" -body {
 } -returnCodes error -match glob -result "model_fit: sweep file *absent.txt is missing or unreadable"
 
 test fail-error "an ngspice error voids the log" -body {
-    model_fit::read_figures [file join $cases error.log]
-} -returnCodes error -match glob -result "model_fit: *error.log line 4 reports 'Error: no such vector rfout'"
+    model_fit::read_figures [file join $cases error_log.txt]
+} -returnCodes error -match glob -result "model_fit: *error_log.txt line 4 reports 'Error: no such vector rfout'"
 
 test fail-figure "a figure of nan" -body {
-    model_fit::read_figures [file join $cases nan.log]
-} -returnCodes error -match glob -result "model_fit: *nan.log line 4: noise_density is 'nan', not a finite decimal number"
+    model_fit::read_figures [file join $cases nan_log.txt]
+} -returnCodes error -match glob -result "model_fit: *nan_log.txt line 4: noise_density is 'nan', not a finite decimal number"
 
 test fail-flat "a detector that does not rise" -body {
     model_fit::fit_square_law {{0.01 0.6} {0.03 0.6022}} 0.6

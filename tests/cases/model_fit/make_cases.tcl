@@ -38,9 +38,9 @@ write garbled.txt "a cut-off fundamental on line 6" \
     [lreplace [sweep 8.0 -50.0 0.0 $levels] 3 3 "-30.0 7.7e"]
 write nan.txt "a fundamental that came out as NaN on line 6" \
     [lreplace [sweep 8.0 -50.0 0.0 $levels] 3 3 "-30.0 NaN"]
-write figures.log "figures printed twice, the last one counts" \
+write figures_log.txt "figures printed twice, the last one counts" \
     [list "gain_db = 17.5" "Doing analysis at TEMP = 27.000000" "gain_db = 17.7" "noise_density = 4.3e-10"]
-write error.log "an ngspice error on line 4" \
+write error_log.txt "an ngspice error on line 4" \
     [list "gain_db = 17.7" "Error: no such vector rfout"]
-write nan.log "a figure that came out as nan on line 4" \
+write nan_log.txt "a figure that came out as nan on line 4" \
     [list "gain_db = 17.7" "noise_density = nan"]
