@@ -97,6 +97,13 @@ plots: layout
 	python3 scripts/plot_datasheet.py $(PLOT_RUN)
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/lna_core.gds doc/plots/layout.png
 
+# Datasheet results table from the last signoff runs
+DATASHEET_LABEL ?= the last signoff run of this checkout (build/signoff)
+.PHONY: datasheet
+datasheet:
+	tclsh scripts/results_table.tcl doc/datasheet.md "$(DATASHEET_LABEL)" \
+	  carrune=$(PLOT_RUN) lna_core=build/signoff/lna_core
+
 # Crossing corners
 # The crossings stay out of CI, so their configuration sits in benches/ and not in
 # signoff/. signoff sim exits 1 whenever a row misses, so each run only logs its
@@ -120,7 +127,7 @@ crossings: netlists layout
 	  echo "crossings: $$0 at $$1 finished, status $$?"'
 	tclsh scripts/crossings.tcl table $(CROSSINGS_CONFIG) build/crossings doc/crossings.md $(CROSSING_BENCHES)
 
-# Two-tone IIP3 of the extracted core
+# Two-tone IIP3 of the extracted core, beside the model's
 # No row reads the twotone bench, so signoff run leaves it out. The page is
 # written from whatever sweeps exist, and the target fails after it when a
 # corner gave no figure.
@@ -132,5 +139,7 @@ iip3: netlists layout
 	@status=0; \
 	signoff sim signoff/carrune.toml twotone --corner $$(echo $(IIP3_CORNERS) | tr ' ' ,) -j 3 \
 	  --out build/iip3/sim || status=1; \
-	tclsh tcl/iip3_post.tcl --doc doc/iip3.md build/iip3/sim $(IIP3_CORNERS) || status=1; \
+	signoff sim signoff/carrune.toml model --corner $$(echo $(IIP3_CORNERS) | tr ' ' ,) -j 3 \
+	  --out build/iip3/model || status=1; \
+	tclsh tcl/iip3_post.tcl --doc doc/iip3.md build/iip3/sim build/iip3/model $(IIP3_CORNERS) || status=1; \
 	exit $$status

@@ -10,6 +10,8 @@ proc report {message} {
     puts "crossings: $message"
 }
 
+source [file join [file dirname [info script]] limits.tcl]
+
 proc read_text {path description} {
     if {[catch {open $path r} channel]} {
         fail "cannot read $description: $channel"
@@ -17,80 +19,6 @@ proc read_text {path description} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-# Read a TOML subset
-# Only what the sign-off files use is read: [[array]] and [table] headers, and
-# one-line keys holding a string, a number, a boolean, an array or an inline table.
-proc toml_value {text} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"} $text -> string]} {
-        return [subst -nocommands -novariables $string]
-    }
-    if {[string index $text 0] eq "\["} {
-        set items {}
-        foreach {-> quoted bare} [regexp -all -inline {"([^"]*)"|([-+0-9.eE]+)} $text] {
-            lappend items [expr {$quoted ne "" ? $quoted : $bare}]
-        }
-        return $items
-    }
-    if {[string index $text 0] eq "\{"} {
-        regexp {^\{[^\}]*\}} $text text
-        return $text
-    }
-    regsub {\s*#.*$} $text {} text
-    return $text
-}
-
-proc read_toml {path} {
-    set top [dict create]
-    set records {}
-    set current ""
-    set line_number 0
-    foreach line [split [read_text $path "configuration $path"] \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[([\w.]+)\]\]} $line -> kind]} {
-            if {$current ne ""} {
-                lappend records $current
-            }
-            set current [dict create _kind $kind _file $path]
-            continue
-        }
-        if {[regexp {^\[([\w.]+)\]} $line -> table]} {
-            if {$current ne ""} {
-                lappend records $current
-            }
-            set current [dict create _kind $table _file $path]
-            continue
-        }
-        if {![regexp {^([\w-]+)\s*=\s*(.*)$} $line -> key text]} {
-            fail "$path:$line_number: cannot read \"$line\""
-        }
-        if {$current eq ""} {
-            dict set top $key [toml_value $text]
-        } else {
-            dict set current $key [toml_value $text]
-        }
-    }
-    if {$current ne ""} {
-        lappend records $current
-    }
-    return [list $top $records]
-}
-
-# Follow the includes
-proc read_config {path} {
-    lassign [read_toml $path] top records
-    if {[dict exists $top include]} {
-        foreach included [dict get $top include] {
-            lappend records {*}[read_config $included]
-        }
-    }
-    return $records
 }
 
 # Read printed figures
@@ -133,17 +61,6 @@ proc margin {value row} {
     return $margin
 }
 
-proc limit_text {row} {
-    set parts {}
-    if {[dict exists $row min]} {
-        lappend parts "at least [dict get $row min]"
-    }
-    if {[dict exists $row max]} {
-        lappend parts "at most [dict get $row max]"
-    }
-    return [join $parts ", "]
-}
-
 proc number_text {value} {
     if {$value == 0} {
         return 0
@@ -183,7 +100,9 @@ if {[llength $argv] >= 2 && [lindex $argv 0] eq "corners"} {
 }
 
 # Take the crossing corners from the configuration itself
-set records [read_config $config_path]
+if {[catch {limits::read_config $config_path} records]} {
+    fail $records
+}
 set corners {}
 foreach record $records {
     if {[dict get $record _kind] eq "corner" && [dict get $record _file] eq $config_path} {
@@ -356,7 +275,7 @@ foreach bench $benches {
     foreach row [dict get $rows $bench] {
         append header " [heading_text $row] |"
         append rule "---|"
-        append limit_row " [limit_text $row] |"
+        append limit_row " [limits::limit_text $row] |"
     }
     lappend lines $header $rule $limit_row
     foreach corner $corners {
@@ -387,7 +306,7 @@ set groups [dict create]
 foreach entry $misses {
     lassign $entry bench corner_name value row
     set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-    set key [list [dict get $row _figure] [limit_text $row] $unit]
+    set key [list [dict get $row _figure] [limits::limit_text $row] $unit]
     dict lappend groups $key $entry
     incr miss_count
 }
@@ -411,7 +330,7 @@ if {$miss_count == 0} {
             dict lappend corner_values $corner_name $value
             set held 0
             foreach other [dict get $rows $bench] {
-                if {[dict get $other _figure] ne $figure || [limit_text $other] eq $limit} {
+                if {[dict get $other _figure] ne $figure || [limits::limit_text $other] eq $limit} {
                     continue
                 }
                 lassign [dict get $results $bench $corner_name [dict get $other name]] -> other_missed
@@ -419,7 +338,7 @@ if {$miss_count == 0} {
                     set held 1
                     if {[dict get $other name] ni $others} {
                         lappend others [dict get $other name]
-                        lappend other_limits [limit_text $other]
+                        lappend other_limits [limits::limit_text $other]
                     }
                 }
             }

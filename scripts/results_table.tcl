@@ -22,6 +22,8 @@ set sources {
     flow "routed layout"
 }
 
+source [file join [file dirname [info script]] limits.tcl]
+
 proc fail {message} {
     puts stderr "results_table: $message"
     exit 1
@@ -37,43 +39,10 @@ proc read_text {path} {
     return $text
 }
 
-# Read the rows of a locked limits file in their order
-proc locked_rows {path} {
-    set rows {}
-    set text [read_text $path]
-    foreach chunk [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
-        set row [dict create stretch 0]
-        foreach key {name figure unit} {
-            if {[regexp -line "^$key = \"(\[^\"\]*)\"" $chunk -> value]} {
-                dict set row $key $value
-            }
-        }
-        foreach key {min max} {
-            if {[regexp -line "^$key = (\\S+)" $chunk -> value]} {
-                dict set row $key $value
-            }
-        }
-        if {[regexp -line {^stretch = true} $chunk]} {
-            dict set row stretch 1
-        }
-        if {![dict exists $row name] || ![dict exists $row figure]} {
-            fail "a row of $path has no name or figure"
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
+# Write a row's bounds, and say so when it is a stretch row
 proc limit_text {row} {
-    set parts {}
-    if {[dict exists $row min]} {
-        lappend parts "at least [dict get $row min]"
-    }
-    if {[dict exists $row max]} {
-        lappend parts "at most [dict get $row max]"
-    }
-    set text [join $parts ", "]
-    if {[dict get $row stretch]} {
+    set text [limits::limit_text $row]
+    if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
         append text " (stretch)"
     }
     return $text
@@ -81,12 +50,16 @@ proc limit_text {row} {
 
 proc number {value} {
     set magnitude [expr {abs($value)}]
-    if {$magnitude >= 100} {
+    if {$magnitude == 0} {
+        return 0
+    } elseif {$magnitude >= 100} {
         return [format %.1f $value]
-    } elseif {$magnitude >= 1 || $magnitude == 0} {
+    } elseif {$magnitude >= 1} {
         return [format %.2f $value]
+    } elseif {$magnitude >= 0.01} {
+        return [format %.3f $value]
     }
-    return [format %.3f $value]
+    return [format %.1e $value]
 }
 
 # Read the values of one run, by row and corner
@@ -123,7 +96,13 @@ foreach run $runs {
         fail "expected CONFIG_NAME=RUN_FOLDER, got '$run'"
     }
     set values [corner_values [file join $folder spec values.csv] $corners]
-    foreach row [locked_rows signoff/$config.limits.toml] {
+    if {[catch {limits::read_config signoff/$config.limits.toml} records]} {
+        fail $records
+    }
+    foreach row $records {
+        if {[dict get $row _kind] ne "spec"} {
+            continue
+        }
         set name [dict get $row name]
         set bench [lindex [split [dict get $row figure] .] 0]
         if {![dict exists $sources $bench]} {
@@ -140,7 +119,11 @@ foreach run $runs {
             set list [lsort -real [dict get $values $name,$corner]]
             set low [number [lindex $list 0]]
             set high [number [lindex $list end]]
-            lappend cells [expr {$low eq $high ? $low : "$low to $high"}]
+            if {$low eq $high} {
+                lappend cells $low
+            } else {
+                lappend cells "$low to $high"
+            }
         }
         if {!$measured} {
             fail "row $name has no value in $folder"

@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] iip3.tcl]
 
-set usage "usage: tclsh tcl/iip3_post.tcl SWEEP_FILE\n       tclsh tcl/iip3_post.tcl --doc OUTPUT RUN_FOLDER CORNER ..."
+set usage "usage: tclsh tcl/iip3_post.tcl SWEEP_FILE\n       tclsh tcl/iip3_post.tcl --doc OUTPUT RUN_FOLDER MODEL_FOLDER CORNER ..."
 
 # Print the figures of one sweep
 proc print_figures {path} {
@@ -67,8 +67,27 @@ proc corner_row {folder corner} {
     return [list $row "" [dict get $result iip3_dbm]]
 }
 
+# Read the model's figures of one corner from its bench log
+proc model_figures {folder corner} {
+    set log [file join $folder spec model $corner command.log]
+    if {![file readable $log]} {
+        error "no model bench log $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach name {iip3_dbm cubic_top_dbm} {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![sweep::is_decimal $value]} {
+            error "the model bench log $log has no $name"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # Write the results page
-proc write_doc {output folder corners} {
+proc write_doc {output folder model_folder corners} {
     set rows {}
     set failures {}
     set lowest ""
@@ -77,11 +96,36 @@ proc write_doc {output folder corners} {
         lappend rows $row
         if {$failure ne ""} {
             lappend failures "- $corner: $failure"
-        } elseif {$lowest eq "" || $value < [lindex $lowest 1]} {
-            set lowest [list $corner $value]
+            set transistor($corner) ""
+        } else {
+            set transistor($corner) $value
+            if {$lowest eq "" || $value < [lindex $lowest 1]} {
+                set lowest [list $corner $value]
+            }
         }
     }
     set corner_list [join $corners ,]
+
+    # Put the model beside the transistors
+    set model_rows {}
+    set differences {}
+    foreach corner $corners {
+        if {[catch {model_figures $model_folder $corner} figures]} {
+            puts "iip3: model at $corner failed: $figures"
+            lappend failures "- $corner, model: $figures"
+            lappend model_rows "| $corner | [format %.2f $transistor($corner)] | failed | | |"
+            continue
+        }
+        set model [dict get $figures iip3_dbm]
+        if {$transistor($corner) eq ""} {
+            lappend model_rows [format "| %s | failed | %.2f | | -40 to %.0f |" $corner $model [dict get $figures cubic_top_dbm]]
+            continue
+        }
+        set difference [expr {$model - $transistor($corner)}]
+        lappend differences $difference
+        lappend model_rows [format "| %s | %.2f | %.2f | %+.2f | -40 to %.0f |" $corner $transistor($corner) \
+            $model $difference [dict get $figures cubic_top_dbm]]
+    }
 
     set text [string map [list @CORNERS@ $corner_list @FOLDER@ $folder] {# Two-tone IIP3
 
@@ -120,9 +164,30 @@ Single levels gives the range of Pin + (Pfund - Pim3) / 2 over the levels used, 
     } else {
         append text "\n"
     }
-    append text {The specification's rows iip3 (at least -10 dBm) and iip3_stretch (at least -5 dBm) read model.iip3_dbm from the real-number model, which is not built yet, so this page gates nothing.
+    append text {The specification's rows iip3 (at least -10 dBm) and iip3_stretch (at least -5 dBm) read model.iip3_dbm from the real-number model, so this page gates nothing.
 
-The run folders hold the deck, the ngspice log and the sweep of each corner. They are under `build/`, which is not kept in git, so the table above is the record.
+The run folders hold the deck, the ngspice log and the sweep of each corner. They are under `build/`, which is not kept in git, so the tables on this page are the record.
+
+## Model against transistors
+
+The real-number model (`model/carrune.sv`) holds y = a1 x + a3 x^3 on the available input voltage. Its `model` bench fits a1 and a3 at each corner from a single-tone sweep of the same circuit (extracted core, other blocks from their schematics), runs the model's own two-tone test in Icarus and extracts the intercept with the same proc. `make iip3` runs it at the same corners with
+
+    signoff sim signoff/carrune.toml model --corner @CORNERS@ -j 3 --out @MODEL@
+
+| Corner | Transistors, two-tone (dBm) | Model (dBm) | Model less transistors (dB) | Cubic fitted over (dBm) |
+|---|---|---|---|---|
+}
+    set text [string map [list @CORNERS@ $corner_list @MODEL@ $model_folder] $text]
+    append text [join $model_rows \n] \n
+    if {[llength $differences] > 0} {
+        set least [tcl::mathfunc::min {*}$differences]
+        set most [tcl::mathfunc::max {*}$differences]
+        append text [format {
+The model reads %+.1f to %+.1f dB against the transistors. } $least $most]
+    } else {
+        append text "\n"
+    }
+    append text {The model's a3 comes from the compression of one 1 GHz tone, read 35 to 40 ns after each level starts from the operating point, so the fit sees only the part of the nonlinearity that acts within a few RF periods. In the two-tone test the envelope beats at 2 MHz, and the bias of XN and VBN, which settles with a time constant near 1.2 us, partly follows the rectified envelope. That moves the gain at the beat rate and adds to the IM3 products, which a memoryless cubic cannot hold. This cause was not isolated by a run of its own. The iip3 row judges the model at all five corners in `signoff run`, and the datasheet lists them.
 
 ## Numerical settings
 
@@ -140,7 +205,11 @@ if {[lindex $argv 0] eq "--doc"} {
         puts stderr $usage
         exit 2
     }
-    set failed [write_doc [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]]
+    if {[llength $argv] < 5} {
+        puts stderr $usage
+        exit 2
+    }
+    set failed [write_doc [lindex $argv 1] [lindex $argv 2] [lindex $argv 3] [lrange $argv 4 end]]
     exit [expr {$failed > 0}]
 }
 
