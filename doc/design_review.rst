@@ -115,8 +115,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - P3
      - A circuit fault cannot fail ``model_gain``, and a schematic patch no longer reaches an extracted block.
      - major
-     - Not built yet: the model and its fault stand in ``signoff/pending``. The layout fault patches the layout script and its build redraws and re-extracts the core.
-     - Planted fault ``mf_pwell_untied`` in ``signoff/lna_core.toml``, caught by lvs.
+     - The model's fault is planted in ``bias_beta``, which is still simulated from its schematic: M12 entered with its width per finger starves the follower, and the model's IIP3 falls below its row. The layout fault patches the layout script and its build redraws and re-extracts the core.
+     - Planted faults ``mpb_leg_width`` in ``signoff/carrune.toml``, caught by iip3 (-12.5 dBm at ss_cold), and ``mf_pwell_untied`` in ``signoff/lna_core.toml``, caught by lvs.
    * - P4
      - A fifth corner, sampled rows and an extracted core whose fingers are separate devices could take CI from 12 to about 37 minutes.
      - major

@@ -28,9 +28,23 @@ Each level settles for 100 ns and is then read over 1 us, which is two beat peri
 
 Single levels gives the range of Pin + (Pfund - Pim3) / 2 over the levels used, for the product that sets the IIP3. It falls as the level rises wherever the IM3 slope is above 3.
 
-The lowest IIP3 is -1.69 dBm, at ss_hot. The specification's rows iip3 (at least -10 dBm) and iip3_stretch (at least -5 dBm) read model.iip3_dbm from the real-number model, which is not built yet, so this page gates nothing.
+The lowest IIP3 is -1.69 dBm, at ss_hot. The specification's rows iip3 (at least -10 dBm) and iip3_stretch (at least -5 dBm) read model.iip3_dbm from the real-number model, so this page gates nothing.
 
-The run folders hold the deck, the ngspice log and the sweep of each corner. They are under `build/`, which is not kept in git, so the table above is the record.
+The run folders hold the deck, the ngspice log and the sweep of each corner. They are under `build/`, which is not kept in git, so the tables on this page are the record.
+
+## Model against transistors
+
+The real-number model (`model/carrune.sv`) holds y = a1 x + a3 x^3 on the available input voltage. Its `model` bench fits a1 and a3 at each corner from a single-tone sweep of the same circuit (extracted core, other blocks from their schematics), runs the model's own two-tone test in Icarus and extracts the intercept with the same proc. `make iip3` runs it at the same corners with
+
+    signoff sim signoff/carrune.toml model --corner tt,ss_hot,ff_hot -j 3 --out build/iip3/model
+
+| Corner | Transistors, two-tone (dBm) | Model (dBm) | Model less transistors (dB) | Cubic fitted over (dBm) |
+|---|---|---|---|---|
+| tt | 0.47 | 2.30 | +1.84 | -40 to -20 |
+| ss_hot | -1.69 | -0.56 | +1.13 | -40 to -20 |
+| ff_hot | -0.20 | 0.32 | +0.53 | -40 to -20 |
+
+The model reads +0.5 to +1.8 dB against the transistors. The model's a3 comes from the compression of one 1 GHz tone, read 35 to 40 ns after each level starts from the operating point, so the fit sees only the part of the nonlinearity that acts within a few RF periods. In the two-tone test the envelope beats at 2 MHz, and the bias of XN and VBN, which settles with a time constant near 1.2 us, partly follows the rectified envelope. That moves the gain at the beat rate and adds to the IM3 products, which a memoryless cubic cannot hold. This cause was not isolated by a run of its own. The iip3 row judges the model at all five corners in `signoff run`, and the datasheet lists them.
 
 ## Numerical settings
 
