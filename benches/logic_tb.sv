@@ -146,8 +146,8 @@ module logic_tb;
   endtask
 
   // Compare settled levels with the square law
-  // The output tap amplitude includes the chain's third-order term, which takes
-  // about 0.3 % off the expected output level at the test tone.
+  // The output tap amplitude includes the chain's third-order term, which is not
+  // negligible at the 50 mV test tone.
   task automatic check_tone_levels();
     real input_tap, output_tap, input_level, output_level;
     input_tap    = dut.TAP_IN * dut.RFIN_RATIO * TONE_VOLTS;
@@ -178,9 +178,6 @@ module logic_tb;
     report_group("power-up with both pins open, normal mode");
 
     // Walk every ordered pair of pin states without a tone
-    // Keep this walk ahead of the tone groups. The model updates its detectors only
-    // when rfin changes, so a level settled under a tone stays on the pins after the
-    // tone stops.
     for (int from = 0; from < 9; from++) begin
       for (int to = 0; to < 9; to++) begin
         int mode;

@@ -3,24 +3,24 @@
 `timescale 1ps / 1fs
 
 module carrune #(
-    // Chain, fitted at one corner from the transistor runs
-    parameter real A1 = 7.67,                  // V/V on the available source voltage
-    parameter real A3 = -5.9,                  // V/V^3
-    parameter real NOISE_DENSITY = 4.2e-10,    // V/rtHz, input-referred, available-voltage plane
-    parameter real RFIN_RATIO = 0.98,          // |V(RFIN)| over the available source voltage
-    parameter real RFOUT_DC = 0.70,            // V
+    // Chain, defaults from the fit at tt of the model bench in signoff run
+    parameter real A1 = 7.692,                 // V/V on the available source voltage
+    parameter real A3 = -60.35,                // V/V^3
+    parameter real NOISE_DENSITY = 4.317e-10,  // V/rtHz, input-referred, available-voltage plane
+    parameter real RFIN_RATIO = 0.994,         // |V(RFIN)| over the available source voltage
+    parameter real RFOUT_DC = 0.697,           // V
 
     // Detector pair
     parameter real TAP_IN = 15.0 / 16.0,       // capacitive taps, unit-capacitor ratios of det_pair
     parameter real TAP_OUT = 2.0 / 16.0,
-    parameter real DET_IN_QUIET = 0.60,        // V at ATEST_A with no tone
-    parameter real DET_OUT_QUIET = 0.60,       // V at ATEST_B with no tone
-    parameter real DET_IN_SLOPE = 1.0,         // V of shift per V^2 of tap amplitude
-    parameter real DET_OUT_SLOPE = 1.0,
+    parameter real DET_IN_QUIET = 0.639,       // V at ATEST_A with no tone
+    parameter real DET_OUT_QUIET = 0.639,      // V at ATEST_B with no tone
+    parameter real DET_IN_SLOPE = 2.716,       // V of shift per V^2 of tap amplitude
+    parameter real DET_OUT_SLOPE = 2.797,
     parameter real DET_TAU_PS = 100e3,         // detector output time constant
 
     // Bias replica into ATEST_A held at 0.9 V
-    parameter real REPLICA_AMPS = 31.8e-6,
+    parameter real REPLICA_AMPS = 31.73e-6,
 
     // Sampling of rfin and the noise source
     parameter real SAMPLE_RATE_HZ = 16e9,
