@@ -3,7 +3,6 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl model_fit.tcl]
-source [file join $root tcl iip3.tcl]
 
 # Fit limits
 # The cubic is fitted where the fifth-order term is still small, and the model
@@ -173,15 +172,8 @@ foreach line [guarded {sweep::read_lines model_tb.log fit_model}] {
     }
 }
 
-# Write the model's two-tone sweep and extrapolate it
-set channel [open model_twotone.txt w]
-puts $channel "# model two-tone sweep: power per tone, fundamentals at 1000 and 1002 MHz, IM3 at 998 and 1004 MHz (dBm)"
-foreach line [guarded {sweep::read_lines model_tb.log fit_model}] {
-    if {[regexp {^twotone: (.*)$} $line -> values]} {
-        puts $channel $values
-    }
-}
-close $channel
+# Extrapolate the model's two-tone sweep
+guarded {model_fit::twotone_sweep model_tb.log model_twotone.txt}
 set intercept [guarded {iip3::find [iip3::read_sweep model_twotone.txt] "model at $corner"}]
 
 # Report

@@ -20,18 +20,10 @@ namespace eval iip3 {
 # Anything else, a number that is not a finite decimal included, is an error,
 # so a truncated or garbled simulation log never turns into a figure.
 proc iip3::read_sweep {path} {
-    set lines [sweep::read_lines $path iip3]
-
     set points {}
     set seen [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $text]
+    foreach entry [sweep::data_lines $path iip3] {
+        lassign $entry number text words
         set expected "iip3: $path line $number: expected 'PIN_DBM FUND_LOW_DBM FUND_HIGH_DBM IM3_LOW_DBM IM3_HIGH_DBM', got '$text'"
         if {[llength $words] != 5} {
             error $expected

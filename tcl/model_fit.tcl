@@ -1,9 +1,10 @@
 # Model parameter fits
 
 source [file join [file dirname [info script]] sweep.tcl]
+source [file join [file dirname [info script]] iip3.tcl]
 
 namespace eval model_fit {
-    namespace export read_figures read_rows available fit_cubic fit_square_law
+    namespace export read_figures read_rows twotone_sweep available fit_cubic fit_square_law
 
     # Least levels of a cubic fit
     variable least_levels 4
@@ -33,14 +34,8 @@ proc model_fit::read_figures {path} {
 # Read the rows of a sweep file, each of count finite decimals
 proc model_fit::read_rows {path count} {
     set rows {}
-    set number 0
-    foreach line [sweep::read_lines $path model_fit] {
-        incr number
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $text]
+    foreach entry [sweep::data_lines $path model_fit] {
+        lassign $entry number text words
         if {[llength $words] != $count} {
             error "model_fit: $path line $number: expected $count numbers, got '$text'"
         }
@@ -57,33 +52,37 @@ proc model_fit::read_rows {path count} {
     return $rows
 }
 
+# Write the two-tone sweep that a model testbench log holds
+#
+# Each "twotone: PIN FUND_LOW FUND_HIGH IM3_LOW IM3_HIGH" line of the log becomes
+# a line of the sweep file that iip3::read_sweep reads.
+proc model_fit::twotone_sweep {log path} {
+    set channel [open $path w]
+    puts $channel "# model two-tone sweep: power per tone, fundamentals at 1000 and 1002 MHz, IM3 at 998 and 1004 MHz (dBm)"
+    foreach line [sweep::read_lines $log model_fit] {
+        if {[regexp {^twotone: (.*)$} $line -> values]} {
+            puts $channel $values
+        }
+    }
+    close $channel
+}
+
 # Available voltage amplitude of a 50-ohm source
 proc model_fit::available {power_dbm} {
     return [expr {sqrt(0.1 * pow(10.0, $power_dbm / 10.0))}]
 }
 
 # Fit a straight line by least squares
+#
+# Returns the intercept and the slope, from the slope proc of the IIP3 fit.
 proc model_fit::line {points} {
-    set count [llength $points]
-    set mean_x 0.0
-    set mean_y 0.0
-    foreach point $points {
-        lassign $point x y
-        set mean_x [expr {$mean_x + $x / $count}]
-        set mean_y [expr {$mean_y + $y / $count}]
-    }
-    set covariance 0.0
-    set variance 0.0
-    foreach point $points {
-        lassign $point x y
-        set covariance [expr {$covariance + ($x - $mean_x) * ($y - $mean_y)}]
-        set variance [expr {$variance + ($x - $mean_x) ** 2}]
-    }
-    if {$variance <= 0.0} {
+    set xs [lmap point $points {lindex $point 0}]
+    set ys [lmap point $points {lindex $point 1}]
+    if {[llength [lsort -unique -real $xs]] < 2} {
         error "model_fit: the levels of the cubic fit are all equal"
     }
-    set slope [expr {$covariance / $variance}]
-    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
+    set slope [iip3::slope $xs $ys]
+    return [list [expr {[iip3::mean $ys] - $slope * [iip3::mean $xs]}] $slope]
 }
 
 proc model_fit::cubic_residual {a1 a3 level fundamental} {

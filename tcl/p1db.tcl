@@ -13,18 +13,10 @@ namespace eval p1db {
 # that is not a finite decimal included, is an error, so a truncated or garbled
 # simulation log never turns into a figure.
 proc p1db::read_sweeps {path} {
-    set lines [sweep::read_lines $path p1db]
-
     set sweeps [dict create]
     set label ""
-    set number 0
-    foreach line $lines {
-        incr number
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $text]
+    foreach entry [sweep::data_lines $path p1db] {
+        lassign $entry number text words
         if {[lindex $words 0] eq "sweep"} {
             if {[llength $words] != 2} {
                 error "p1db: $path line $number: expected 'sweep LABEL', got '$text'"

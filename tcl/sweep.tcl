@@ -1,7 +1,7 @@
 # Sweep file reading
 
 namespace eval sweep {
-    namespace export read_lines is_decimal
+    namespace export read_lines data_lines is_decimal
 
     # Plain decimals only. A leading zero before another digit is refused
     # because Tcl reads 017 as octal 15.
@@ -20,6 +20,24 @@ proc sweep::read_lines {path prefix} {
     set lines [split [read $channel] \n]
     close $channel
     return $lines
+}
+
+# Read the data lines of a file
+#
+# Blank lines and lines starting with # are skipped. Each other line gives a
+# list of its line number, its trimmed text and its words.
+proc sweep::data_lines {path prefix} {
+    set result {}
+    set number 0
+    foreach line [read_lines $path $prefix] {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        lappend result [list $number $text [regexp -all -inline {\S+} $text]]
+    }
+    return $result
 }
 
 # Tell whether a word is a finite decimal number

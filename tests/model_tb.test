@@ -6,7 +6,6 @@ configure -verbose {body pass}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl model_fit.tcl]
-source [file join $root tcl iip3.tcl]
 set work [file join $root build tests model_tb]
 file mkdir $work
 
@@ -23,13 +22,7 @@ exec iverilog -g2012 {*}$overrides -o [file join $work model_tb.vvp] \
 exec vvp -n [file join $work model_tb.vvp] > [file join $work model_tb.log]
 set figures [model_fit::read_figures [file join $work model_tb.log]]
 
-set channel [open [file join $work twotone.txt] w]
-foreach line [sweep::read_lines [file join $work model_tb.log] model_tb] {
-    if {[regexp {^twotone: (.*)$} $line -> values]} {
-        puts $channel $values
-    }
-}
-close $channel
+model_fit::twotone_sweep [file join $work model_tb.log] [file join $work twotone.txt]
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
