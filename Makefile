@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-LEAF_CELLS := lna_inv lna_comb bias_beta det_pair test_mux
+LEAF_CELLS := lna_inv lna_comb lna_ref bias_beta det_pair test_mux
 LEAF_NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 CTRL_NETLIST := build/ctrl/carrune_ctrl.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

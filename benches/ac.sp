@@ -10,6 +10,16 @@ vsrc src 0 dc 0 ac 1
 rport src port 50
 iprobe 0 rfout dc 0 ac 0
 
+* VDSAT meter for MN2
+* The extracted core's devices cannot be probed by name, so a copy of MN2 outside
+* the chip is held at MN2's source, gate and drain voltages by sources of its own,
+* and its VDSAT is read. Its current flows in those sources, not in the chip.
+emeter_s meter_s 0 xdut.vss_core 0 1
+emeter_g meter_g 0 xdut.xcore.xn 0 1
+emeter_d meter_d 0 xdut.xcore.n2 0 1
+xmeter_mn2 meter_d meter_g meter_s meter_s sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1
++ ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=132 m=132
+
 .control
 save all @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 2n 8u
@@ -29,10 +39,9 @@ let n2_v = v(xdut.xcore.n2)
 print iref_ua idd_ma rfout_v rfin_v n2_v
 
 * Saturation margins of MN2 and MNC from the core's nets
-* The core's devices cannot be probed once it is extracted, so VDSAT comes from
-* their replicas in the bias cell: M10 runs at MN2's VGS and drain voltage, and
-* M17 at MNC's current density and source voltage.
-let mn2_margin_v = n2_v - @m.xdut.xbias.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+* MNC's VDSAT comes from its replica in the bias cell, M17, which runs at MNC's
+* current density and source voltage.
+let mn2_margin_v = n2_v - v(xdut.vss_core) - @m.xmeter_mn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let mnc_margin_v = rfout_v - n2_v - @m.xdut.xbias.xm17.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 print mn2_margin_v mnc_margin_v
 

@@ -31,8 +31,8 @@ print mp1_ma mn1_ma mn2_ma mnc_ma mf_ma mpb_ma
 print mp1_sat_v mn1_sat_v mn2_sat_v mnc_sat_v mf_sat_v mpb_sat_v
 print gm1_ms gm2_ms gmf_ms
 
-* Margins as the ac bench reads them, from nets and the bias replicas
-let mn2_margin_v = v(xdut.xcore.n2) - @m.xdut.xbias.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+* Margins as the ac bench reads them, from nets and the replicas
+let mn2_margin_v = v(xdut.xcore.n2) - v(xdut.vss_core) - @m.xdut.xcore.xref.xmnr.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let mnc_margin_v = v(rfout) - v(xdut.xcore.n2) - @m.xdut.xbias.xm17.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 print mn2_margin_v mnc_margin_v
 

@@ -13,7 +13,7 @@ rport src port 50
 vk_pin k_pin 0 {pin_dbm}
 
 .control
-save v(rfout) v(rfin) v(k_pin) v(k_vdd) i(vdd) v(xdut.xcore.xn) v(xdut.xcore.yf) v(xdut.vbp) v(xdut.vbn)
+save v(rfout) v(rfin) v(k_pin) v(k_vdd) i(vdd) v(xdut.xcore.xn) v(xdut.xcore.yf) v(xdut.xcore.vbp) v(xdut.inb)
 save @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20p 6.015u
 
@@ -27,7 +27,7 @@ print iref_ua idd_ma
 * Settling of bias and coupling nodes over the 200 ns before the tone
 meas tran xn_pp pp v(xdut.xcore.xn) from=5.79u to=5.99u
 meas tran yf_pp pp v(xdut.xcore.yf) from=5.79u to=5.99u
-meas tran vbp_pp pp v(xdut.vbp) from=5.79u to=5.99u
+meas tran vbp_pp pp v(xdut.xcore.vbp) from=5.79u to=5.99u
 meas tran out_pp pp v(rfout) from=5.79u to=5.99u
 let settle_mv = 1e3 * max(max(xn_pp, yf_pp), max(vbp_pp, out_pp))
 print settle_mv

@@ -5,8 +5,10 @@ set mn_w      2.5
 set mn_l      0.15
 set mn1_nf    56
 set mn2_nf    132
+set mnr_nf    8
 set mnc_nf    300
-set mnc_rows  3
+set mnc_side_nf 50
+set mnrc_nf   24
 set mp1_w     4.0
 set mp1_l     0.35
 set mp1_nf    28
@@ -19,22 +21,30 @@ set mpb_nf    30
 set cx_unit   23
 set cx_units  6
 set cf_unit   23
-set cf_units  1
+set cpr_unit  54
 set rf_l      5.7
 set rbn_l     20
 set rbf_l     20
+set rpr_l     24
 
 # Spacings and wire widths (um)
 set well_ext  0.265
-set ring_gap  1.0
 set ring_sep  0.8
 set well_gap  4.5
 set dnw_margin 2.0
 set strap_w   1.0
-set join_w    0.8
 set strap_pitch 4.0
-set x_strap_w 1.2
+set join_w    0.8
+set xn_strap_w 0.7
+set x_riser_w 1.0
 set bar_w     1.2
+
+# Rails and straps at the kit's current-density limits
+# The technology LEF gives 2.8 mA/um for metal1 and metal2, 6.8 mA/um for metal3
+# and metal4, and 0.29 and 0.48 mA per via1 and via2 cut at 90 C. Rails and
+# supply straps are sized for 15 mA, the ceiling of the fast corners.
+set rail_w    6.0
+set supply_strap_w 1.0
 
 # Find the output folder
 if {[info exists env(LAYOUT_OUT)]} {
@@ -50,7 +60,6 @@ file delete {*}[glob -nocomplain lna_core.mag lna_core.gds sky130_fd_pr__*.mag]
 load lna_core
 box values 0 0 0 0
 
-# Snap to the manufacturing grid
 proc grid {v} {
     return [expr {round($v / 0.005) * 0.005}]
 }
@@ -126,8 +135,8 @@ proc mos_place {name dev type w l nf x y} {
     return [dict create x $x y $y nf $nf pitch $pitch hw $hw fx $fx fy $fy \
         xs0 [expr {$x - $nf * $pitch / 2.0}] \
         gt [expr {$y + $yg}] gb [expr {$y - $yg}] \
-        up [list [expr {$y + 0.1}] [expr {$y + $hw - 0.05}]] \
-        lo [list [expr {$y - $hw + 0.05}] [expr {$y - 0.1}]]]
+        up [list [expr {$y + 0.1}] [expr {$y + $hw - 0.35}]] \
+        lo [list [expr {$y - $hw + 0.35}] [expr {$y - 0.1}]]]
 }
 
 proc stripe {m i} {
@@ -159,39 +168,6 @@ proc strap_span {args} {
     return [list $x0 $x1]
 }
 
-# Strap the gate rows, the inner stripes (upper bus) and the outer stripes (lower bus)
-proc mos_wire {m {tie_ring 1}} {
-    set nf [dict get $m nf]
-    set xa [stripe $m 0]
-    set xb [stripe $m $nf]
-    foreach row {gt gb} {
-        set yc [dict get $m $row]
-        rect m1 $xa [expr {$yc - 0.16}] $xb [expr {$yc + 0.16}]
-        via via1 [expr {$xa + 0.03}] [expr {$yc - 0.13}] [expr {$xb - 0.03}] [expr {$yc + 0.13}]
-        rect m2 $xa [expr {$yc - 0.19}] $xb [expr {$yc + 0.19}]
-    }
-    lassign [dict get $m up] u0 u1
-    lassign [dict get $m lo] l0 l1
-    rect m2 {*}[lindex [bus_span $m up] 0] $u0 {*}[lindex [bus_span $m up] 1] $u1
-    rect m2 {*}[lindex [bus_span $m lo] 0] $l0 {*}[lindex [bus_span $m lo] 1] $l1
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xc [stripe $m $i]
-        if {$i % 2} {
-            via via1 [expr {$xc - 0.13}] [expr {$u0 + 0.06}] [expr {$xc + 0.13}] [expr {$u1 - 0.06}]
-        } else {
-            via via1 [expr {$xc - 0.13}] [expr {$l0 + 0.06}] [expr {$xc + 0.13}] [expr {$l1 - 0.06}]
-        }
-    }
-    if {$tie_ring} {
-        set x [dict get $m x]
-        set fx [dict get $m fx]
-        rect m2 [expr {$x - $fx - 0.16}] $l0 [expr {$x + $fx + 0.16}] $l1
-        foreach side {-1 1} {
-            set xr [expr {$x + $side * $fx}]
-            via via1 [expr {$xr - 0.13}] [expr {$l0 + 0.06}] [expr {$xr + 0.13}] [expr {$l1 - 0.06}]
-        }
-    }
-}
 
 # Join both gate rows just outside the ring and return the join's x span
 proc gate_join {m side} {
@@ -218,15 +194,6 @@ proc gate_join {m side} {
     return [list $j0 $j1]
 }
 
-# Run a metal3 strap across metal2 buses, with a via2 row on each
-proc strap {x0 x1 args} {
-    set ys [concat {*}$args]
-    rect m3 $x0 [tcl::mathfunc::min {*}$ys] $x1 [tcl::mathfunc::max {*}$ys]
-    foreach bus $args {
-        lassign $bus y0 y1
-        via via2 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
-    }
-}
 
 # Cover a guard ring's local interconnect with contacted metal1
 proc ring_metal {x y fx fy} {
@@ -274,225 +241,590 @@ proc mim_top {plate} {
     return [list [expr {$x0 + 0.395}] [expr {$y0 + 0.4}] [expr {$x1 - 1.46}] [expr {$y1 - 0.4}]]
 }
 
-# Place MN1 and MN2 side by side and MNC's rows on MN2, rings tied on metal1
-set nfet sky130_fd_pr__nfet_01v8_lvt
-set pfet sky130_fd_pr__pfet_01v8_lvt
-set mnc_row_nf [expr {$mnc_nf / $mnc_rows}]
-set y_n 0.0
-lassign [mos_cell $nfet $mn_w $mn_l $mn1_nf] c_mn1
-lassign [mos_cell $nfet $mn_w $mn_l $mn2_nf] c_mn2
-lassign [mos_cell $nfet $mn_w $mn_l $mnc_row_nf] c_mnc
-lassign [fixed $c_mn1] - - fx_mn1 fy_mn
-lassign [fixed $c_mn2] - - fx_mn2
-lassign [fixed $c_mnc] - - fx_mnc
-set x_mn1 0.0
-set x_mn2 [expr {$x_mn1 + $fx_mn1 + $ring_sep + $fx_mn2}]
-set x_mnc [expr {$x_mn2 - $fx_mn2 + $fx_mnc}]
-set mn1 [mos_place MN1 $nfet n $mn_w $mn_l $mn1_nf $x_mn1 $y_n]
-set mn2 [mos_place MN2 $nfet n $mn_w $mn_l $mn2_nf $x_mn2 $y_n]
-rect m1 [expr {$x_mn1 + $fx_mn1 - 0.115}] [expr {$y_n - $fy_mn + 0.115}] [expr {$x_mn2 - $fx_mn2 + 0.115}] [expr {$y_n + $fy_mn - 0.115}]
-set mnc {}
-set x_below $x_mn2
-set fx_below $fx_mn2
-for {set row 1} {$row <= $mnc_rows} {incr row} {
-    set y_mnc [expr {$y_n + $row * (2 * $fy_mn + $ring_sep)}]
-    lappend mnc [mos_place MNC$row $nfet n $mn_w $mn_l $mnc_row_nf $x_mnc $y_mnc]
-    set x0 [expr {max($x_below - $fx_below, $x_mnc - $fx_mnc) + 0.115}]
-    set x1 [expr {min($x_below + $fx_below, $x_mnc + $fx_mnc) - 0.115}]
-    rect m1 $x0 [expr {$y_mnc - $fy_mn - $ring_sep - 0.115}] $x1 [expr {$y_mnc - $fy_mn + 0.115}]
-    set x_below $x_mnc
-    set fx_below $fx_mnc
-}
-set mnc_top [expr {$y_mnc + $fy_mn}]
 
-# Generate the upper row and the resistors
-lassign [mos_cell $pfet $mp1_w $mp1_l $mp1_nf] c_mp1
-lassign [mos_cell $nfet $mf_w $mf_l $mf_nf] c_mf
-lassign [mos_cell $pfet $mpb_w $mpb_l $mpb_nf] c_mpb
-lassign [fixed $c_mp1] - - fx_mp1 fy_mp1
-lassign [fixed $c_mf] - - fx_mf fy_mf
-lassign [fixed $c_mpb] - - fx_mpb fy_mpb
-lassign [res_cell 5p73 $rf_l] c_rf fx_rf fy_rf
-lassign [res_cell 0p35 $rbn_l] c_rbn fx_rbn fy_rbn
-lassign [res_cell 0p35 $rbf_l] c_rbf fx_rbf fy_rbf
-
-# Stack RF between MN1 and MP1, and clear MNC with MF's deep n-well
-set y_rf [expr {$y_n + $fy_mn + $ring_gap + $fx_rf}]
-set y_p1 [expr {$y_rf + $fx_rf + 1.5 + $fy_mp1}]
-set y_p2 [expr {$mnc_top + $well_ext + 1.0 + 0.4 + $dnw_margin + $fy_mf}]
-set y_p [expr {max($y_p1, $y_p2)}]
-
-# Place MP1 over MN1, then MF and MPB at the well spacing
-set x_mp1 [expr {$x_mn1 - $fx_mn1 + $fx_mp1}]
-set mp1_well_right [expr {$x_mp1 + $fx_mp1 + $well_ext}]
-set dnw_x0 [expr {$mp1_well_right + $well_gap + 0.4}]
-set x_mf [expr {$dnw_x0 + $dnw_margin + $fx_mf}]
-set dnw_x1 [expr {$x_mf + $fx_mf + $dnw_margin}]
-set dnw_y0 [expr {$y_p - $fy_mf - $dnw_margin}]
-set dnw_y1 [expr {$y_p + $fy_mf + $dnw_margin}]
-set x_mpb [expr {$dnw_x1 + 0.4 + $well_gap + $well_ext + $fx_mpb}]
-set mp1 [mos_place MP1 $pfet p $mp1_w $mp1_l $mp1_nf $x_mp1 $y_p]
-set mf [mos_place MF $nfet n $mf_w $mf_l $mf_nf $x_mf $y_p]
-set mpb [mos_place MPB $pfet p $mpb_w $mpb_l $mpb_nf $x_mpb $y_p]
-
-# Draw the deep n-well around MF and tie its ring
-box values [um $dnw_x0] [um $dnw_y0] [um $dnw_x1] [um $dnw_y1]
-sky130::deep_nwell_draw
-li_ring_metal [expr {$dnw_x0 - 0.03}] [expr {$dnw_y0 - 0.03}] [expr {$dnw_x1 + 0.03}] [expr {$dnw_y1 + 0.03}]
-
-# Wire the devices
-mos_wire $mn1
-mos_wire $mn2
-foreach row $mnc {
-    mos_wire $row 0
-}
-mos_wire $mp1
-mos_wire $mf
-mos_wire $mpb
-
-# Run the XN gate rows through MN1 and MN2, and join the other gates
-lassign [gate_join $mn1 left] xn_j0 xn_j1
-lassign [gate_join $mn2 right] - xn_right
-foreach row {gt gb} {
-    set yc [dict get $mn1 $row]
-    rect m2 [stripe $mn1 $mn1_nf] [expr {$yc - 0.19}] [stripe $mn2 0] [expr {$yc + 0.19}]
-}
-foreach row $mnc {
-    lassign [gate_join $row right] vbc_j0 vbc_j1
-}
-rect m2 $vbc_j0 [expr {[dict get [lindex $mnc 0] gb] - 0.19}] $vbc_j1 [expr {[dict get [lindex $mnc end] gt] + 0.19}]
-gate_join $mp1 left
-lassign [gate_join $mf left] yf_j0 yf_j1
-lassign [gate_join $mpb right] vbp_j0 vbp_j1
-
-puts "layout: devices placed, NMOS row at y $y_n, upper row at y [format %.2f $y_p]"
-
-# Strap Y from MN1's drain to MP1's drain
-lassign [strap_span $mn1 up $mp1 up] y_lo y_hi
-set y_straps {}
-for {set xs [expr {$y_lo + $strap_w / 2.0}]} {$xs + $strap_w / 2.0 <= $y_hi} {set xs [expr {$xs + $strap_pitch}]} {
-    lappend y_straps $xs
-    strap [expr {$xs - $strap_w / 2.0}] [expr {$xs + $strap_w / 2.0}] [dict get $mn1 up] [dict get $mp1 up]
+# Place a block of a shared row, with no ring of its own, stripe 0 at x0
+proc block_place {name dev type w l nf x0 y pitch} {
+    global gate_offset
+    set cell [makecell $dev w $w l $l nf $nf guard 0]
+    put $cell $name [expr {$x0 + $nf * $pitch / 2.0}] $y
+    set hw [expr {$w / 2.0}]
+    set yg [expr {$hw + [dict get $gate_offset $type] + 0.045}]
+    return [dict create x [expr {$x0 + $nf * $pitch / 2.0}] y $y nf $nf pitch $pitch hw $hw xs0 $x0 \
+        gt [expr {$y + $yg}] gb [expr {$y - $yg}] \
+        up [list [expr {$y + 0.1}] [expr {$y + $hw - 0.35}]] \
+        lo [list [expr {$y - $hw + 0.35}] [expr {$y - 0.1}]]]
 }
 
-# Strap N2 from MN2's drain to MNC's source, and on up to MPB's drain above them
-set n2_straps {}
-lassign [strap_span $mn2 up [lindex $mnc 0] lo] n_lo n_hi
-lassign [strap_span $mn2 up $mpb up] p_lo p_hi
-set n2_buses [list [dict get $mn2 up]]
-foreach row $mnc {
-    lappend n2_buses [dict get $row lo]
-}
-for {set xs [expr {$n_lo + $strap_w / 2.0}]} {$xs + $strap_w / 2.0 <= $n_hi} {set xs [expr {$xs + $strap_pitch}]} {
-    lappend n2_straps $xs
-    set x0 [expr {$xs - $strap_w / 2.0}]
-    set x1 [expr {$xs + $strap_w / 2.0}]
-    if {$x0 >= $p_lo && $x1 <= $p_hi} {
-        strap $x0 $x1 {*}$n2_buses [dict get $mpb up]
-    } else {
-        strap $x0 $x1 {*}$n2_buses
+# Strap the gate contacts from the first block's first finger to the last block's last
+# Below 0.26 um of length the generator puts even fingers' contacts at the bottom
+# and odd ones at the top, so each metal1 row covers exactly its own contacts.
+proc gate_rows {first last} {
+    set p [dict get $first pitch]
+    set s0 [stripe $first 0]
+    set s1 [stripe $last [dict get $last nf]]
+    set spans [list gt [expr {$s0 + 1.5 * $p - 0.165}] [expr {$s1 - 0.5 * $p + 0.165}] \
+                    gb [expr {$s0 + 0.5 * $p - 0.165}] [expr {$s1 - 1.5 * $p + 0.165}]]
+    foreach {row xa xb} $spans {
+        set yc [dict get $first $row]
+        rect m1 $xa [expr {$yc - 0.16}] $xb [expr {$yc + 0.16}]
     }
+    return $spans
 }
 
-# Strap RFOUT from MNC to MF, between the N2 straps
-set rfout_straps {}
-set rfout_buses {}
-foreach row $mnc {
-    lappend rfout_buses [dict get $row up]
+# Take a metal1 gate row up to metal2 over a span
+proc gate_tap {yc x0 x1} {
+    via via1 [expr {$x0 + 0.03}] [expr {$yc - 0.13}] [expr {$x1 - 0.03}] [expr {$yc + 0.13}]
+    rect m2 $x0 [expr {$yc - 0.19}] $x1 [expr {$yc + 0.19}]
 }
-foreach {m bus} [list $mf lo] {
-    lassign [strap_span [lindex $mnc 0] up $m $bus] s0 s1
-    foreach xn $n2_straps {
-        set xs [expr {$xn + $strap_pitch / 2.0}]
-        set x0 [expr {$xs - $strap_w / 2.0}]
-        set x1 [expr {$xs + $strap_w / 2.0}]
-        if {$x0 >= $s0 && $x1 <= $s1} {
-            strap $x0 $x1 {*}$rfout_buses [dict get $m $bus]
-            lappend rfout_straps $xs
+
+# Take both gate rows up to metal2 at one end and on to a join
+proc gate_ends {m spans side join} {
+    foreach {row xa xb} $spans {
+        set yc [dict get $m $row]
+        if {$side eq "left"} {
+            gate_tap $yc $xa [expr {$xa + 0.8}]
+            rect m2 $join [expr {$yc - 0.19}] [expr {$xa + 0.8}] [expr {$yc + 0.19}]
+        } else {
+            gate_tap $yc [expr {$xb - 0.8}] $xb
+            rect m2 [expr {$xb - 0.8}] [expr {$yc - 0.19}] $join [expr {$yc + 0.19}]
         }
     }
 }
-puts "layout: [llength $y_straps] Y, [llength $n2_straps] N2 and [llength $rfout_straps] RFOUT straps"
 
-# Place RF with its Y end under the first Y strap that keeps it over MN1
-set rf_end [res_end $rf_l]
-foreach y_strap_rf $y_straps {
-    if {$y_strap_rf - $rf_end - $fy_rf >= $x_mn1 - $fx_mn1} break
+# Take a block's odd stripes to its drain bus and its even ones to the source bus
+# A dummy takes every stripe to the source bus.
+proc block_stripes {m {dummy 0}} {
+    set nf [dict get $m nf]
+    lassign [dict get $m up] u0 u1
+    lassign [dict get $m lo] l0 l1
+    if {!$dummy} {
+        lassign [bus_span $m up] a b
+        rect m2 $a $u0 $b $u1
+    }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xc [stripe $m $i]
+        if {$i % 2 && !$dummy} {
+            via via1 [expr {$xc - 0.13}] [expr {$u0 + 0.06}] [expr {$xc + 0.13}] [expr {$u1 - 0.06}]
+        } else {
+            via via1 [expr {$xc - 0.13}] [expr {$l0 + 0.06}] [expr {$xc + 0.13}] [expr {$l1 - 0.06}]
+        }
+    }
 }
-set x_rf [expr {$y_strap_rf - $rf_end}]
+
+# Run a source bus under a row of blocks
+proc source_bus {first last} {
+    lassign [dict get $first lo] l0 l1
+    rect m2 [expr {[stripe $first 0] - 0.16}] $l0 [expr {[stripe $last [dict get $last nf]] + 0.16}] $l1
+}
+
+# Tie a dummy's gate contacts to its own stripes on metal1
+proc dummy_gates {m} {
+    set p [dict get $m pitch]
+    set y [dict get $m y]
+    set hw [dict get $m hw]
+    for {set i 0} {$i < [dict get $m nf]} {incr i} {
+        set s [stripe $m $i]
+        if {$i % 2} {
+            set t [stripe $m [expr {$i + 1}]]
+            rect m1 [expr {$s + 0.5 * $p - 0.165}] [expr {$y + $hw + 0.16}] [expr {$t + 0.115}] [expr {$y + $hw + 0.39}]
+            rect m1 [expr {$t - 0.115}] [expr {$y + $hw - 0.05}] [expr {$t + 0.115}] [expr {$y + $hw + 0.39}]
+        } else {
+            rect m1 [expr {$s - 0.115}] [expr {$y - $hw - 0.39}] [expr {$s + 0.5 * $p + 0.165}] [expr {$y - $hw - 0.16}]
+            rect m1 [expr {$s - 0.115}] [expr {$y - $hw - 0.39}] [expr {$s + 0.115}] [expr {$y - $hw + 0.05}]
+        }
+    }
+}
+
+# Draw a tap ring with contacted metal1 on its centre line
+proc tap_ring {x0 y0 x1 y1 {type p}} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    if {$type eq "p"} {
+        sky130::guard_ring_draw psc psd
+    } else {
+        sky130::guard_ring_draw nsc nsd
+    }
+    li_ring_metal $x0 $y0 $x1 $y1
+}
+
+# Run a vertical metal3 strap with a via2 onto each metal2 span that it lands on
+proc vstrap {x0 x1 y0 y1 args} {
+    rect m3 $x0 $y0 $x1 $y1
+    foreach span $args {
+        lassign $span a b
+        via via2 [expr {$x0 + 0.05}] [expr {$a + 0.05}] [expr {$x1 - 0.05}] [expr {$b - 0.05}]
+    }
+}
+
+# Tie a guard ring to the source bus at one side only, so that no current runs in it
+proc ring_tie {m side} {
+    set x [dict get $m x]
+    set fx [dict get $m fx]
+    lassign [dict get $m lo] l0 l1
+    set xr [expr {$side eq "left" ? $x - $fx : $x + $fx}]
+    set xs [stripe $m [expr {$side eq "left" ? 0 : [dict get $m nf]}]]
+    rect m2 [expr {min($xr, $xs) - 0.16}] $l0 [expr {max($xr, $xs) + 0.16}] $l1
+    via via1 [expr {$xr - 0.13}] [expr {$l0 + 0.06}] [expr {$xr + 0.13}] [expr {$l1 - 0.06}]
+}
+
+# Wire a ringed device: gate rows, drain bus on odd stripes, source bus on even ones
+# With rows left or right, the gates reach metal2 only at that end, for a join there.
+proc dev_wire {m {rows full}} {
+    set nf [dict get $m nf]
+    set xa [stripe $m 0]
+    set xb [stripe $m $nf]
+    foreach row {gt gb} {
+        set yc [dict get $m $row]
+        rect m1 $xa [expr {$yc - 0.16}] $xb [expr {$yc + 0.16}]
+        switch $rows {
+            full {gate_tap $yc $xa $xb}
+            left {gate_tap $yc $xa [expr {$xa + 0.8}]}
+            right {gate_tap $yc [expr {$xb - 0.8}] $xb}
+        }
+    }
+    lassign [dict get $m up] u0 u1
+    lassign [dict get $m lo] l0 l1
+    rect m2 {*}[lindex [bus_span $m up] 0] $u0 {*}[lindex [bus_span $m up] 1] $u1
+    rect m2 {*}[lindex [bus_span $m lo] 0] $l0 {*}[lindex [bus_span $m lo] 1] $l1
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xc [stripe $m $i]
+        if {$i % 2} {
+            via via1 [expr {$xc - 0.13}] [expr {$u0 + 0.06}] [expr {$xc + 0.13}] [expr {$u1 - 0.06}]
+        } else {
+            via via1 [expr {$xc - 0.13}] [expr {$l0 + 0.06}] [expr {$xc + 0.13}] [expr {$l1 - 0.06}]
+        }
+    }
+}
+
+# List strap centres at a pitch inside a span, clear of keep-out spans
+proc strap_sites {x0 x1 pitch width {keep_out {}}} {
+    set sites {}
+    for {set x [expr {$x0 + $width / 2.0}]} {$x + $width / 2.0 <= $x1} {set x [expr {$x + $pitch}]} {
+        set clear 1
+        foreach span $keep_out {
+            lassign $span a b
+            if {$x + $width / 2.0 > $a && $x - $width / 2.0 < $b} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            lappend sites $x
+        }
+    }
+    return $sites
+}
+
+# Row of MN1, MN2 and the VBN reference
+# MN2 sits in two halves about the centre with MNR between them, MN1 in two halves
+# at the ends, so the three share one centroid, and a dummy pair closes each end.
+set nfet sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8_lvt
+lassign [mos_cell $nfet $mn_w $mn_l 4] probe_cell pn
+cellname delete $probe_cell
+set y_n 0.0
+set row_plan [list DL 2 MN1A [expr {$mn1_nf / 2}] MN2A [expr {$mn2_nf / 2}] MNR $mnr_nf \
+    MN2B [expr {$mn2_nf / 2}] MN1B [expr {$mn1_nf / 2}] DR 2]
+set s 0
+foreach {name nf} $row_plan {
+    set blk($name) [block_place $name $nfet n $mn_w $mn_l $nf [expr {$s * $pn}] $y_n $pn]
+    incr s $nf
+}
+set row_nf $s
+set row_x0 [expr {-0.57}]
+set row_x1 [expr {$row_nf * $pn + 0.57}]
+set row_fy 2.035
+set x_mid [expr {$row_nf * $pn / 2.0}]
+tap_ring $row_x0 [expr {$y_n - $row_fy}] $row_x1 [expr {$y_n + $row_fy}]
+
+# Wire the row: one source bus, a drain bus per block, XN joined outside the ring
+source_bus $blk(DL) $blk(DR)
+foreach name {MN1A MN2A MNR MN2B MN1B} {
+    block_stripes $blk($name)
+}
+foreach name {DL DR} {
+    block_stripes $blk($name) 1
+    dummy_gates $blk($name)
+}
+set xn_left [list [expr {$row_x0 - 0.45 - $join_w}] [expr {$row_x0 - 0.45}]]
+set xn_right [list [expr {$row_x1 + 0.45}] [expr {$row_x1 + 0.45 + $join_w}]]
+# XN runs in metal1 along the row, because metal2 there would face the drain buses.
+set xn_left_rows [gate_rows $blk(MN1A) $blk(MN2A)]
+set mnr_rows [gate_rows $blk(MNR) $blk(MNR)]
+set xn_right_rows [gate_rows $blk(MN2B) $blk(MN1B)]
+gate_ends $blk(MN1A) $xn_left_rows left [lindex $xn_left 0]
+gate_ends $blk(MN1B) $xn_right_rows right [lindex $xn_right 1]
+set gt_n [dict get $blk(MNR) gt]
+set gb_n [dict get $blk(MNR) gb]
+foreach join [list $xn_left $xn_right] {
+    rect m2 [lindex $join 0] [expr {$gb_n - 0.19}] [lindex $join 1] [expr {$gt_n + 0.19}]
+}
+
+# VSS rail under the row, and the row's source straps down to it
+set rail_n1 [expr {$y_n - $row_fy - 0.565}]
+set rail_n0 [expr {$rail_n1 - $rail_w}]
+set core_x0 [expr {[lindex $xn_left 0] - 4.0}]
+set core_x1 [expr {[lindex $xn_right 1] + 4.0}]
+rect m2 $core_x0 $rail_n0 $core_x1 $rail_n1
+lassign [dict get $blk(MNR) lo] l0 l1
+set mnr_keep [list [list [expr {[stripe $blk(MNR) 0] - 0.3}] [expr {[stripe $blk(MNR) $mnr_nf] + 0.3}]]]
+set vss_straps {}
+for {set k 4} {$k < $row_nf} {incr k 8} {
+    set xs [expr {$k * $pn}]
+    if {$xs + 0.5 > [lindex $mnr_keep 0 0] && $xs - 0.5 < [lindex $mnr_keep 0 1]} {
+        continue
+    }
+    lappend vss_straps $xs
+    vstrap [expr {$xs - $supply_strap_w / 2.0}] [expr {$xs + $supply_strap_w / 2.0}] [expr {$rail_n0 + 0.1}] [expr {$l1 - 0.15}] \
+        [list $l0 [expr {$l1 - 0.2}]] [list [expr {$rail_n0 + 0.1}] [expr {$rail_n1 - 0.1}]]
+}
+
+# Tie the row's ring to the rail at one point
+set xt [expr {$row_x0 + 2.0}]
+rect m1 [expr {$xt - 0.3}] [expr {$rail_n1 - 0.5}] [expr {$xt + 0.3}] [expr {$y_n - $row_fy}]
+via via1 [expr {$xt - 0.25}] [expr {$rail_n1 - 0.45}] [expr {$xt + 0.25}] [expr {$rail_n1 - 0.1}]
+
+# Dummies of the other rows tie their rings the same way, so the rings carry no current.
+puts "layout: NMOS row of $row_nf fingers, [llength $vss_straps] VSS straps"
+
+# Straps of the VBN reference: NR up to MNRC, INB across MNR's gate rows
+set x_nr [expr {[stripe $blk(MNR) 2] - 0.1}]
+set x_inb [expr {[stripe $blk(MNR) 6] + 0.1}]
+set mnr_up [dict get $blk(MNR) up]
+set gt_mnr [list [expr {$gt_n - 0.19}] [expr {$gt_n + 0.19}]]
+set gb_mnr [list [expr {$gb_n - 0.19}] [expr {$gb_n + 0.19}]]
+
+# Place RBN over the row, its INB end on the INB strap and its XN end over XN
+lassign [res_cell 0p35 $rbn_l] c_rbn fx_rbn fy_rbn
+set rbn_end [res_end $rbn_l]
+set y_rbn [expr {$y_n + $row_fy + 0.8 + $fx_rbn}]
+set x_rbn [expr {$x_inb + $rbn_end}]
+put $c_rbn RBN $x_rbn $y_rbn 90
+ring_metal $x_rbn $y_rbn $fy_rbn $fx_rbn
+set x_xn_rbn [expr {$x_rbn + $rbn_end}]
+foreach xe [list $x_inb $x_xn_rbn] {
+    via via1 [expr {$xe - 0.4}] [expr {$y_rbn - 0.13}] [expr {$xe + 0.4}] [expr {$y_rbn + 0.13}]
+    rect m2 [expr {$xe - 0.43}] [expr {$y_rbn - 0.19}] [expr {$xe + 0.43}] [expr {$y_rbn + 0.19}]
+}
+gate_tap $gt_n [expr {$x_xn_rbn - 0.43}] [expr {$x_xn_rbn + 0.43}]
+vstrap [expr {$x_xn_rbn - 0.4}] [expr {$x_xn_rbn + 0.4}] [expr {$gt_n - 0.19}] [expr {$y_rbn + 0.19}] \
+    [list [expr {$y_rbn - 0.19}] [expr {$y_rbn + 0.19}]] $gt_mnr
+
+# Cascode rows: MNC halves and MNRC in the first, MNC in two more above
+set y_c1 [expr {$y_rbn + $fx_rbn + 0.8 + $row_fy}]
+set c1_nf [expr {2 * $mnc_side_nf + $mnrc_nf + 4}]
+set c1_x0 [expr {$x_mid - $c1_nf * $pn / 2.0}]
+set mnca [block_place MNCA $nfet n $mn_w $mn_l $mnc_side_nf $c1_x0 $y_c1 $pn]
+set mnrc [block_place MNRC $nfet n $mn_w $mn_l $mnrc_nf [expr {$c1_x0 + ($mnc_side_nf + 2) * $pn}] $y_c1 $pn]
+set mncb [block_place MNCB $nfet n $mn_w $mn_l $mnc_side_nf [expr {$c1_x0 + ($mnc_side_nf + $mnrc_nf + 4) * $pn}] $y_c1 $pn]
+set c1_rx0 [expr {$c1_x0 - 0.57}]
+set c1_rx1 [expr {$c1_x0 + $c1_nf * $pn + 0.57}]
+tap_ring $c1_rx0 [expr {$y_c1 - $row_fy}] $c1_rx1 [expr {$y_c1 + $row_fy}]
+foreach m [list $mnca $mnrc $mncb] {
+    block_stripes $m
+    source_bus $m $m
+}
+set mnc_rows_nf [expr {($mnc_nf - 2 * $mnc_side_nf) / 2}]
+set y_c2 [expr {$y_c1 + 2 * $row_fy + $ring_sep}]
+set y_c3 [expr {$y_c2 + 2 * $row_fy + $ring_sep}]
+set mnc2 [mos_place MNC2 $nfet n $mn_w $mn_l $mnc_rows_nf $x_mid $y_c2]
+set mnc3 [mos_place MNC3 $nfet n $mn_w $mn_l $mnc_rows_nf $x_mid $y_c3]
+dev_wire $mnc2
+dev_wire $mnc3
+set mnc_top [expr {$y_c3 + $row_fy}]
+
+# Join the cascode gates on the right, outside the rings
+set vbc_j0 [expr {$c1_rx1 + 0.45}]
+set vbc_j1 [expr {$vbc_j0 + $join_w}]
+foreach {row xa xb} [gate_rows $mnca $mncb] {
+    gate_tap [dict get $mnca $row] $xa $xb
+    rect m2 $xb [expr {[dict get $mnca $row] - 0.19}] $vbc_j1 [expr {[dict get $mnca $row] + 0.19}]
+}
+foreach m [list $mnc2 $mnc3] {
+    set xb [stripe $m [dict get $m nf]]
+    foreach row {gt gb} {
+        set yc [dict get $m $row]
+        rect m2 $xb [expr {$yc - 0.19}] $vbc_j1 [expr {$yc + 0.19}]
+    }
+}
+rect m2 $vbc_j0 [expr {[dict get $mnca gb] - 0.19}] $vbc_j1 [expr {[dict get $mnc3 gt] + 0.19}]
+
+# Tie the cascode rows' rings to each other and to the NMOS row's ring
+set xt [expr {$x_mid - 20.0}]
+foreach {ya yb} [list [expr {$y_n + $row_fy}] [expr {$y_c1 - $row_fy}] \
+        [expr {$y_c1 + $row_fy}] [expr {$y_c2 - $row_fy}] [expr {$y_c2 + $row_fy}] [expr {$y_c3 - $row_fy}]] {
+    rect m1 [expr {$xt - 0.3}] [expr {$ya - 0.115}] [expr {$xt + 0.3}] [expr {$yb + 0.115}]
+}
+
+# NR and INB straps between MNR and MNRC
+vstrap [expr {$x_nr - 0.4}] [expr {$x_nr + 0.4}] [lindex $mnr_up 0] [lindex [dict get $mnrc lo] 1] \
+    $mnr_up [dict get $mnrc lo]
+gate_tap $gt_n [expr {$x_inb - 0.43}] [expr {$x_inb + 0.43}]
+gate_tap $gb_n [expr {$x_inb - 0.43}] [expr {$x_inb + 0.43}]
+vstrap [expr {$x_inb - 0.4}] [expr {$x_inb + 0.4}] [expr {$gb_n - 0.19}] [lindex [dict get $mnrc up] 1] \
+    $gb_mnr $gt_mnr [list [expr {$y_rbn - 0.19}] [expr {$y_rbn + 0.19}]] [dict get $mnrc up]
+puts "layout: cascode rows at y [format %.2f $y_c1] to [format %.2f $y_c3]"
+
+# Generate the upper devices and the resistors
+lassign [mos_cell $pfet $mp1_w $mp1_l [expr {$mp1_nf / 2}]] c_mp1
+lassign [mos_cell $nfet $mf_w $mf_l $mf_nf] c_mf
+lassign [mos_cell $pfet $mpb_w $mpb_l $mpb_nf] c_mpb
+lassign [mos_cell $pfet $mpb_w $mpb_l 1] c_mpr
+lassign [fixed $c_mp1] - - fx_mp1 fy_mp1
+lassign [fixed $c_mf] - - fx_mf fy_mf
+lassign [fixed $c_mpb] - - fx_mpb fy_mpb
+lassign [fixed $c_mpr] - - fx_mpr fy_mpr
+lassign [res_cell 5p73 $rf_l] c_rf fx_rf fy_rf
+
+# Place RF and MP1's halves over MN1's halves, at the ends of the row
+set rf_end [res_end $rf_l]
+set y_rf [expr {$y_n + $row_fy + 1.0 + $fx_rf}]
+set y_mp1 [expr {$y_rf + $fx_rf + 1.5 + $fy_mp1}]
+set x_mp1a [dict get $blk(MN1A) x]
+set x_mp1b [dict get $blk(MN1B) x]
+set mp1a [mos_place MP1A $pfet p $mp1_w $mp1_l [expr {$mp1_nf / 2}] $x_mp1a $y_mp1]
+set mp1b [mos_place MP1B $pfet p $mp1_w $mp1_l [expr {$mp1_nf / 2}] $x_mp1b $y_mp1]
+dev_wire $mp1a left
+dev_wire $mp1b right
+ring_tie $mp1a right
+ring_tie $mp1b left
+
+# Place MPB, MPR and MF over the cascode rows, MF in its deep n-well at the well spacing
+set y_p [expr {$mnc_top + $well_ext + 1.0 + 0.4 + $dnw_margin + $fy_mf}]
+set mp1b_well_left [expr {$x_mp1b - $fx_mp1 - $well_ext}]
+set dnw_x1 [expr {$mp1b_well_left - $well_gap - 0.4}]
+set x_mf [expr {$dnw_x1 - $dnw_margin - $fx_mf}]
+set dnw_x0 [expr {$x_mf - $fx_mf - $dnw_margin}]
+set dnw_y0 [expr {$y_p - $fy_mf - $dnw_margin}]
+set dnw_y1 [expr {$y_p + $fy_mf + $dnw_margin}]
+set x_mpb [expr {$dnw_x0 - 0.4 - $well_gap - $well_ext - $fx_mpb}]
+set x_mpr [expr {$x_mpb - $fx_mpb - 2.0 - $fx_mpr}]
+set mf [mos_place MF $nfet n $mf_w $mf_l $mf_nf $x_mf $y_p]
+set mpb [mos_place MPB $pfet p $mpb_w $mpb_l $mpb_nf $x_mpb $y_p]
+set mpr [mos_place MPR $pfet p $mpb_w $mpb_l 1 $x_mpr $y_p]
+box values [um $dnw_x0] [um $dnw_y0] [um $dnw_x1] [um $dnw_y1]
+sky130::deep_nwell_draw
+li_ring_metal [expr {$dnw_x0 - 0.03}] [expr {$dnw_y0 - 0.03}] [expr {$dnw_x1 + 0.03}] [expr {$dnw_y1 + 0.03}]
+dev_wire $mf
+dev_wire $mpb
+dev_wire $mpr
+ring_tie $mf left
+ring_tie $mpb left
+ring_tie $mpr left
+set upper_top [expr {max($dnw_y1 + 0.4, $y_p + $fy_mpb)}]
+puts "layout: MP1 halves at y [format %.2f $y_mp1], upper row at y [format %.2f $y_p]"
+
+# N2 straps from MN2 through the cascode sources to MPB's drain
+proc raised {span} {
+    return [list [expr {[lindex $span 0] + 0.15}] [lindex $span 1]]
+}
+set n2_buses_left [list [raised [dict get $blk(MN2A) up]] [dict get $mnca lo] [dict get $mnc2 lo] [dict get $mnc3 lo]]
+set n2_buses_right [list [raised [dict get $blk(MN2B) up]] [dict get $mncb lo] [dict get $mnc2 lo] [dict get $mnc3 lo]]
+lassign [strap_span $blk(MN2A) up $mnca lo $mnc2 lo] nl0 nl1
+lassign [strap_span $blk(MN2B) up $mncb lo $mnc2 lo] nr0 nr1
+lassign [strap_span $mpb up] pb0 pb1
+set keep [list [list [expr {$x_xn_rbn - 0.9}] [expr {$x_xn_rbn + 0.9}]] [list [expr {$x_nr - 1.0}] [expr {$x_inb + 1.0}]]]
+set n2_straps [concat [strap_sites $nl0 $nl1 $strap_pitch $strap_w $keep] [strap_sites $nr0 $nr1 $strap_pitch $strap_w $keep]]
+set mpb_up [dict get $mpb up]
+foreach xs $n2_straps {
+    set buses [expr {$xs < $x_mid ? $n2_buses_left : $n2_buses_right}]
+    set y1 [lindex [dict get $mnc3 lo] 1]
+    if {$xs - $strap_w / 2.0 >= $pb0 && $xs + $strap_w / 2.0 <= $pb1} {
+        lappend buses $mpb_up
+        set y1 [lindex $mpb_up 1]
+    }
+    vstrap [expr {$xs - $strap_w / 2.0}] [expr {$xs + $strap_w / 2.0}] [lindex $buses 0 0] $y1 {*}$buses
+}
+
+# RFOUT straps from the cascode drains to MF's source, between the N2 straps
+lassign [strap_span $mf lo] f0 f1
+set rfout_straps {}
+foreach xn $n2_straps {
+    set xs [expr {$xn + $strap_pitch / 2.0}]
+    set row1 [expr {$xs < $x_mid ? $mnca : $mncb}]
+    lassign [strap_span $row1 up $mnc2 up] r0 r1
+    if {$xs - $strap_w / 2.0 < $r0 || $xs + $strap_w / 2.0 > $r1} {
+        continue
+    }
+    set buses [list [dict get $row1 up] [dict get $mnc2 up] [dict get $mnc3 up]]
+    set y1 [lindex [dict get $mnc3 up] 1]
+    if {$xs - $strap_w / 2.0 >= $f0 && $xs + $strap_w / 2.0 <= $f1} {
+        lappend buses [dict get $mf lo]
+        set y1 [lindex [dict get $mf lo] 1]
+    }
+    vstrap [expr {$xs - $strap_w / 2.0}] [expr {$xs + $strap_w / 2.0}] [lindex $buses 0 0] $y1 {*}$buses
+    lappend rfout_straps $xs
+}
+puts "layout: [llength $n2_straps] N2 and [llength $rfout_straps] RFOUT straps"
+
+
+# VDD rail over the upper row, with the Y link on metal4 above it
+set rail_p0 [expr {$upper_top + 1.5}]
+set rail_p1 [expr {$rail_p0 + $rail_w}]
+rect m2 $core_x0 $rail_p0 $core_x1 $rail_p1
+set rail_p [list [expr {$rail_p0 + 0.1}] [expr {$rail_p1 - 0.1}]]
+set y_link0 [expr {$rail_p0 + 2.5}]
+set y_link1 [expr {$y_link0 + 1.0}]
+
+# Strap a device bus up to the VDD rail
+proc vdd_strap {xs width bus} {
+    global rail_p0 rail_p1 rail_p
+    vstrap [expr {$xs - $width / 2.0}] [expr {$xs + $width / 2.0}] [lindex $bus 0] [expr {$rail_p1 - 0.1}] $bus $rail_p
+}
+
+# Y straps from each MN1 half through its MP1 half to the Y link, VDD straps between them
+# The Y straps start 2.5 um in from the row's end, to keep X's riser clear of Y.
+set y_straps {}
+set vdd_straps {}
+foreach {half side sign} [list $mp1a A 1 $mp1b B -1] {
+    set edge [expr {$x_mid - $sign * $x_mid}]
+    foreach dx {6.7 9.7} {
+        set xs [expr {$edge + $sign * $dx}]
+        set bottom [raised [dict get $blk(MN1$side) up]]
+        vstrap [expr {$xs - $strap_w / 2.0}] [expr {$xs + $strap_w / 2.0}] [lindex $bottom 0] $y_link1 \
+            $bottom [dict get $half up]
+        via via3 [expr {$xs - 0.4}] [expr {$y_link0 + 0.1}] [expr {$xs + 0.4}] [expr {$y_link1 - 0.1}]
+        lappend y_straps $xs
+    }
+    foreach dx {8.2 11.2} {
+        set xs [expr {$edge + $sign * $dx}]
+        vdd_strap $xs 0.8 [dict get $half lo]
+        lappend vdd_straps $xs
+    }
+}
+set link_x0 [expr {min([lindex $y_straps 0], [lindex $y_straps 1]) - 0.5}]
+set link_x1 [expr {max([lindex $y_straps 2], [lindex $y_straps 3]) + 0.5}]
+rect m4 $link_x0 $y_link0 $link_x1 $y_link1
+
+# VDD straps of the upper row, clear of the N2 and RFOUT straps that land there
+proc clear_of {xs} {
+    set spans {}
+    foreach x $xs {
+        lappend spans [list [expr {$x - 1.3}] [expr {$x + 1.3}]]
+    }
+    return $spans
+}
+lassign [strap_span $mpb lo] a b
+foreach xs [strap_sites [expr {$a + 1.0}] $b 3.0 0.8 [clear_of $n2_straps]] {
+    vdd_strap $xs 0.8 [dict get $mpb lo]
+    lappend vdd_straps $xs
+}
+lassign [strap_span $mf up] a b
+foreach xs [strap_sites [expr {$a + 1.0}] $b 3.0 0.8 [clear_of $rfout_straps]] {
+    vdd_strap $xs 0.8 [dict get $mf up]
+    lappend vdd_straps $xs
+}
+vdd_strap [stripe $mpr 0] 0.6 [dict get $mpr lo]
+
+# Tie the deep n-well ring to the VDD rail at one point
+set xt [expr {$dnw_x1 - 1.0}]
+rect m1 [expr {$xt - 0.3}] [expr {$dnw_y1 - 0.1}] [expr {$xt + 0.3}] [expr {$rail_p0 + 0.6}]
+via via1 [expr {$xt - 0.25}] [expr {$rail_p0 + 0.1}] [expr {$xt + 0.25}] [expr {$rail_p0 + 0.55}]
+puts "layout: VDD rail at y [format %.2f $rail_p0], [llength $vdd_straps] VDD straps"
+
+# Place RF in the left wing, its Y end on the outer Y strap and its X end on MP1A's gate join
+lassign [gate_join $mp1a left] x_join0 x_join1
+lassign [gate_join $mp1b right] x_joinb0 x_joinb1
+set x_rf [expr {[lindex $y_straps 1] - $rf_end}]
 put $c_rf RF $x_rf $y_rf 90
 ring_metal $x_rf $y_rf $fy_rf $fx_rf
-
-# Take RF's X end up to MP1's gate row and its Y end to the strap
 set rf_pad [expr {$fx_rf - 1.0}]
 set xp [expr {$x_rf - $rf_end}]
 via via1 [expr {$xp - 0.6}] [expr {$y_rf + 0.5}] [expr {$xp + 0.6}] [expr {$y_rf + $rf_pad}]
-rect m2 [expr {$xp - 0.63}] [expr {$y_rf + 0.47}] [expr {$xp + 0.63}] [expr {[dict get $mp1 gb] + 0.19}]
-set xp $y_strap_rf
+rect m2 [expr {min($xp - 0.63, $x_join0)}] [expr {$y_rf + 0.47}] [expr {$xp + 0.63}] [expr {[dict get $mp1a gb] + 0.19}]
+set xp [lindex $y_straps 1]
 via via1 [expr {$xp - 0.45}] [expr {$y_rf - $rf_pad}] [expr {$xp + 0.45}] [expr {$y_rf - 0.5}]
 rect m2 [expr {$xp - 0.5}] [expr {$y_rf - $rf_pad - 0.03}] [expr {$xp + 0.5}] [expr {$y_rf + $rf_pad + 0.03}]
 via via2 [expr {$xp - 0.45}] [expr {$y_rf + 0.5}] [expr {$xp + 0.45}] [expr {$y_rf + $rf_pad}]
 
-# Tie RF's ring to MN1's ring
-foreach dx {-1.5 1.5} {
-    rect m1 [expr {$x_rf + $dx - 0.5}] [expr {$y_n + $fy_mn}] [expr {$x_rf + $dx + 0.5}] [expr {$y_rf - $fx_rf}]
-}
+# Tie MPR as a diode and take IPB up from its gate join
+lassign [gate_join $mpr left] ipb_j0 ipb_j1
+set s1 [stripe $mpr 1]
+rect m2 [expr {$s1 - 0.16}] [lindex [dict get $mpr up] 1] [expr {$s1 + 0.16}] [dict get $mpr gt]
+set x_ipb [expr {($ipb_j0 + $ipb_j1) / 2.0}]
+set mpr_join [list [expr {[dict get $mpr gb] - 0.19}] [expr {[dict get $mpr gt] + 0.19}]]
 
-# Place RBN beside MN1 with its XN end on the gate join
-set rbn_end [res_end $rbn_l]
-set x_rbn [expr {$xn_j0 - 1.0 - $fx_rbn}]
-set y_rbn [expr {$y_n + $rbn_end}]
-put $c_rbn RBN $x_rbn $y_rbn
-ring_metal $x_rbn $y_rbn $fx_rbn $fy_rbn
-via via1 [expr {$x_rbn - 0.13}] [expr {$y_n - 0.4}] [expr {$x_rbn + 0.13}] [expr {$y_n + 0.4}]
-rect m2 [expr {$x_rbn - 0.16}] [expr {$y_n - 0.43}] $xn_j1 [expr {$y_n + 0.43}]
-set y_vbn [expr {$y_rbn + $rbn_end}]
-via via1 [expr {$x_rbn - 0.13}] [expr {$y_vbn - 0.6}] [expr {$x_rbn + 0.13}] [expr {$y_vbn + 0.6}]
-rect m1 [expr {$x_rbn + $fx_rbn - 0.115}] [expr {$y_n - 1.0}] [expr {$x_mn1 - $fx_mn1 + 0.115}] [expr {$y_n - 0.5}]
+# Take VBP up from MPB's gate join and YF up from MF's, toward the resistors over the rail
+lassign [gate_join $mpb right] vbp_j0 vbp_j1
+set x_vbp [expr {($vbp_j0 + $vbp_j1) / 2.0}]
+set mpb_join [list [expr {[dict get $mpb gb] - 0.19}] [expr {[dict get $mpb gt] + 0.19}]]
+lassign [gate_join $mf left] yf_j0 yf_j1
+set x_yf [expr {($yf_j0 + $yf_j1) / 2.0}]
+set mf_join [list [expr {[dict get $mf gb] - 0.19}] [expr {[dict get $mf gt] + 0.19}]]
 
-# Place RBF in the gap between MP1 and the deep n-well, YF end low
+# Place RPR and RBF in a row over the rail, IPB and YF ends on their straps
+lassign [res_cell 0p35 $rpr_l] c_rpr fx_rpr fy_rpr
+lassign [res_cell 0p35 $rbf_l] c_rbf fx_rbf fy_rbf
+set rpr_end [res_end $rpr_l]
 set rbf_end [res_end $rbf_l]
-set x_rbf [expr {($mp1_well_right + $dnw_x0 - 0.4) / 2.0}]
-set y_yf [expr {$y_p - 0.6}]
-set y_rbf [expr {$y_yf + $rbf_end}]
-put $c_rbf RBF $x_rbf $y_rbf
-ring_metal $x_rbf $y_rbf $fx_rbf $fy_rbf
-via via1 [expr {$x_rbf - 0.13}] [expr {$y_yf - 0.3}] [expr {$x_rbf + 0.13}] [expr {$y_yf + 0.3}]
-rect m2 [expr {$x_rbf - 0.16}] [expr {$y_yf - 0.33}] $yf_j1 [expr {$y_yf + 0.33}]
-set y_vbf [expr {$y_rbf + $rbf_end}]
-via via1 [expr {$x_rbf - 0.13}] [expr {$y_vbf - 0.6}] [expr {$x_rbf + 0.13}] [expr {$y_vbf + 0.6}]
-rect m1 [expr {$x_rbf - 0.5}] $mnc_top [expr {$x_rbf + 0.5}] [expr {$y_rbf - $fy_rbf}]
+set y_a [expr {$rail_p1 + 0.8 + $fx_rpr}]
+set x_rpr [expr {$x_ipb + $rpr_end}]
+set x_rbf [expr {$x_yf + $rbf_end}]
+put $c_rpr RPR $x_rpr $y_a 90
+put $c_rbf RBF $x_rbf $y_a 90
+ring_metal $x_rpr $y_a $fy_rpr $fx_rpr
+ring_metal $x_rbf $y_a $fy_rbf $fx_rbf
+set head [list [expr {$y_a - 0.19}] [expr {$y_a + 0.19}]]
+set x_vbp_end [expr {$x_rpr + $rpr_end}]
+set x_vbf [expr {$x_rbf + $rbf_end}]
+foreach xe [list $x_ipb $x_vbp_end $x_yf $x_vbf] {
+    via via1 [expr {$xe - 0.4}] [expr {$y_a - 0.13}] [expr {$xe + 0.4}] [expr {$y_a + 0.13}]
+    rect m2 [expr {$xe - 0.43}] [expr {$y_a - 0.19}] [expr {$xe + 0.43}] [expr {$y_a + 0.19}]
+}
+vstrap [expr {$x_ipb - 0.3}] [expr {$x_ipb + 0.3}] [lindex $mpr_join 0] [expr {$y_a + 0.19}] $mpr_join $head
+vstrap [expr {$x_vbp - 0.3}] [expr {$x_vbp + 0.3}] [lindex $mpb_join 0] [expr {$y_a + 0.19}] $mpb_join $head
+rect m2 [expr {min($x_vbp, $x_vbp_end) - 0.43}] [expr {$y_a - 0.19}] [expr {max($x_vbp, $x_vbp_end) + 0.43}] [expr {$y_a + 0.19}]
+vstrap [expr {$x_yf - 0.3}] [expr {$x_yf + 0.3}] [lindex $mf_join 0] [expr {$y_a + 0.19}] $mf_join $head
 
-# Tie VDD from MP1's ring to the deep n-well ring on metal3, and on to MPB on metal1
-set xr [expr {$x_mp1 + $fx_mp1}]
-set xl [expr {$dnw_x0 - 0.03}]
-set b0 [expr {$y_p + 0.3}]
-set b1 [expr {$y_p + 1.1}]
-via via1 [expr {$xr - 0.13}] [expr {$b0 + 0.06}] [expr {$xr + 0.13}] [expr {$b1 - 0.06}]
-rect m2 [expr {$xr - 0.16}] [expr {$b0 + 0.03}] [expr {$xr + 0.9}] [expr {$b1 - 0.03}]
-via via2 [expr {$xr + 0.4}] [expr {$b0 + 0.06}] [expr {$xr + 0.8}] [expr {$b1 - 0.06}]
-via via1 [expr {$xl - 0.13}] [expr {$b0 + 0.06}] [expr {$xl + 0.13}] [expr {$b1 - 0.06}]
-rect m2 [expr {$xl - 0.9}] [expr {$b0 + 0.03}] [expr {$xl + 0.16}] [expr {$b1 - 0.03}]
-via via2 [expr {$xl - 0.8}] [expr {$b0 + 0.06}] [expr {$xl - 0.4}] [expr {$b1 - 0.06}]
-rect m3 [expr {$xr + 0.35}] $b0 [expr {$xl - 0.35}] $b1
-set xd [expr {$dnw_x1 + 0.03}]
-rect m1 [expr {$xd - 0.115}] [expr {$y_p - 0.5}] [expr {$x_mpb - $fx_mpb + 0.115}] [expr {$y_p + 0.5}]
+# Place CPR and CF over the resistors
+set y_b0 [expr {$y_a + $fx_rpr + 1.0}]
+set cf_w [expr {$cf_unit + 1.86}]
+set cpr_w [expr {$cpr_unit + 1.86}]
+set x_cf [expr {$x_yf + 1.8 + $cf_w / 2.0}]
+set x_cpr [expr {$x_yf - 1.8 - $cpr_w / 2.0}]
+set y_cf [expr {$y_b0 + $cf_unit / 2.0 + 0.2}]
+set y_cpr [expr {$y_b0 + $cpr_unit / 2.0 + 0.2}]
+put [makecell sky130_fd_pr__cap_mim_m3_1 w $cf_unit l $cf_unit nx 1 ny 1] CF $x_cf $y_cf
+put [makecell sky130_fd_pr__cap_mim_m3_1 w $cpr_unit l $cpr_unit nx 1 ny 1] CPR $x_cpr $y_cpr
+set cf_plate [lindex [mim_plates $x_cf $y_cf $cf_unit $cf_unit 1] 0]
+set cpr_plate [lindex [mim_plates $x_cpr $y_cpr $cpr_unit $cpr_unit 1] 0]
 
-# Take MF's drain bus out to the deep n-well ring
-lassign [dict get $mf up] u0 u1
-rect m2 [expr {[stripe $mf [expr {$mf_nf - 1}]] - 0.16}] $u0 [expr {$xd + 0.16}] $u1
-via via1 [expr {$xd - 0.13}] [expr {$u0 + 0.06}] [expr {$xd + 0.13}] [expr {$u1 - 0.06}]
+# Bring YF into CF's top plate, and VBP from CPR's top plate down to RPR
+lassign [mim_top $cf_plate] t0 t1 t2 t3
+set yt [expr {$t1 + 2.0}]
+rect m3 [expr {$x_yf - 0.3}] [expr {$y_a - 0.19}] [expr {$x_yf + 0.3}] [expr {$yt + 0.6}]
+via via3 [expr {$x_yf - 0.25}] $yt [expr {$x_yf + 0.25}] [expr {$yt + 0.5}]
+rect m4 [expr {$x_yf - 0.3}] [expr {$yt - 0.05}] [expr {$t0 + 1.0}] [expr {$yt + 0.55}]
+lassign [mim_top $cpr_plate] p0 p1 p2 p3
+set xv [expr {$x_vbp_end}]
+rect m4 [expr {$xv - 0.5}] [expr {$y_a - 0.3}] [expr {$xv + 0.5}] [expr {$p1 + 1.0}]
+via via3 [expr {$xv - 0.4}] [expr {$y_a - 0.2}] [expr {$xv + 0.4}] [expr {$y_a + 0.3}]
+rect m3 [expr {$xv - 0.43}] [expr {$y_a - 0.25}] [expr {$xv + 0.43}] [expr {$y_a + 0.35}]
+via via2 [expr {$xv - 0.3}] [expr {$y_a - 0.14}] [expr {$xv + 0.3}] [expr {$y_a + 0.14}]
 
-# Place CX below the NMOS row and join its top plates with the X bar
-set mn_left [expr {$x_mn1 - $fx_mn1}]
-set mn_right [expr {$x_mn2 + $fx_mn2}]
-set x_cx [expr {($mn_left + $mn_right) / 2.0}]
-set bar1 [expr {$y_n - $fy_mn - 0.265 - 1.0}]
+# Take CF's bottom plate down to the Y link, and CPR's down to the VDD rail
+proc free_site {x0 x1 taken {width 1.0}} {
+    foreach xs [strap_sites $x0 $x1 0.5 $width [clear_of $taken]] {
+        return $xs
+    }
+    error "layout: no free strap site between $x0 and $x1"
+}
+set taken [concat $vdd_straps $y_straps $x_ipb $x_vbp $x_yf $x_vbp_end $x_vbf]
+set xs [free_site [expr {[lindex $cf_plate 0] + 3.0}] [expr {[lindex $cf_plate 2] - 3.0}] $taken]
+rect m3 [expr {$xs - 0.5}] $y_link0 [expr {$xs + 0.5}] [expr {[lindex $cf_plate 1] + 0.5}]
+via via3 [expr {$xs - 0.4}] [expr {$y_link0 + 0.1}] [expr {$xs + 0.4}] [expr {$y_link1 - 0.1}]
+set cf_y_strap $xs
+foreach side {0 1} {
+    set x0 [expr {$side ? ([lindex $cpr_plate 0] + [lindex $cpr_plate 2]) / 2.0 : [lindex $cpr_plate 0] + 2.0}]
+    set xs [free_site $x0 [expr {$x0 + 20.0}] $taken]
+    vstrap [expr {$xs - 0.5}] [expr {$xs + 0.5}] [expr {$rail_p0 + 0.1}] [expr {[lindex $cpr_plate 1] + 0.5}] $rail_p
+}
+puts "layout: resistors at y [format %.2f $y_a], CF and CPR from y [format %.2f $y_b0]"
+
+# Place CX under the VSS rail and join its top plates with the X bar
+set bar1 [expr {$rail_n0 - 0.8}]
 set bar0 [expr {$bar1 - $bar_w}]
 set y_cx [expr {$bar0 - 0.5 - $cx_unit / 2.0}]
-set c_cx [makecell sky130_fd_pr__cap_mim_m3_1 w $cx_unit l $cx_unit nx $cx_units ny 1]
-put $c_cx CX $x_cx $y_cx
-set cx_plates [mim_plates $x_cx $y_cx $cx_unit $cx_unit $cx_units]
+put [makecell sky130_fd_pr__cap_mim_m3_1 w $cx_unit l $cx_unit nx $cx_units ny 1] CX $x_mid $y_cx
+set cx_plates [mim_plates $x_mid $y_cx $cx_unit $cx_unit $cx_units]
 # Keep each riser under 3 um wide, so that it does not count as wide metal4.
 foreach plate $cx_plates {
     lassign [mim_top $plate] t0 - t2 t3
@@ -503,71 +835,80 @@ set cx_x0 [lindex $cx_plates 0 0]
 set cx_x1 [lindex $cx_plates end 2]
 rect m4 $cx_x0 $bar0 $cx_x1 $bar1
 
-# Spread XN on metal3 from the CX bottom plates to the lower gate row
-set gb_n [dict get $mn1 gb]
-rect m3 [expr {min($cx_x0, $xn_j0)}] [expr {[lindex $cx_plates 0 3] - 1.0}] [expr {max($cx_x1, $xn_right)}] [expr {$gb_n + 0.19}]
-via via2 [expr {$xn_j0 + 0.1}] [expr {$gb_n - 0.14}] [expr {$xn_right - 0.1}] [expr {$gb_n + 0.14}]
-
-# Strap X from the bar to MP1's lower gate row
-set gb_p [dict get $mp1 gb]
-set v3_1 [expr {$y_p - $fy_mp1 - 0.5}]
-set v3_0 [expr {$v3_1 - 0.7}]
-foreach xs [lrange $y_straps 0 end-1] {
-    set xs [expr {$xs + $strap_pitch / 2.0}]
-    rect m4 [expr {$xs - $x_strap_w / 2.0}] $bar0 [expr {$xs + $x_strap_w / 2.0}] [expr {$v3_1 + 0.005}]
-    via via3 [expr {$xs - 0.5}] $v3_0 [expr {$xs + 0.5}] $v3_1
-    rect m3 [expr {$xs - 0.6}] [expr {$v3_0 - 0.03}] [expr {$xs + 0.6}] [expr {$gb_p + 0.19}]
-    via via2 [expr {$xs - 0.5}] [expr {$gb_p - 0.14}] [expr {$xs + 0.5}] [expr {$gb_p + 0.14}]
+# Join the bottom plates (XN) with short bridges
+set plate_top [lindex $cx_plates 0 3]
+foreach a [lrange $cx_plates 0 end-1] b [lrange $cx_plates 1 end] {
+    rect m3 [expr {[lindex $a 2] - 0.3}] [expr {$plate_top - 1.2}] [expr {[lindex $b 0] + 0.3}] [expr {$plate_top - 0.2}]
 }
 
-# Place CF above MP1, flush with its right side, and run the Y straps into its bottom plate
-set cf_plate_y0 [expr {$y_p + $fy_mp1 + 0.265 + 1.0}]
-set y_cf [expr {$cf_plate_y0 + $cf_unit / 2.0 + 0.2}]
-set x_cf [expr {$x_mp1 + $fx_mp1 - ($cf_unit + 1.86) / 2.0}]
-set c_cf [makecell sky130_fd_pr__cap_mim_m3_1 w $cf_unit l $cf_unit nx $cf_units ny 1]
-put $c_cf CF $x_cf $y_cf
-set cf_plate [lindex [mim_plates $x_cf $y_cf $cf_unit $cf_unit $cf_units] 0]
-lassign [dict get $mp1 up] - u1
-foreach xs $y_straps {
-    if {$xs - $strap_w / 2.0 > [lindex $cf_plate 0] + 0.5 && $xs + $strap_w / 2.0 < [lindex $cf_plate 2] - 2.0} {
-        rect m3 [expr {$xs - $strap_w / 2.0}] $u1 [expr {$xs + $strap_w / 2.0}] [expr {$cf_plate_y0 + 0.5}]
+# XN straps from the lower gate rows down to the plates, between the VSS straps
+# XN is narrowed to a few straps, since every square micron of it on VSS adds to the input capacitance.
+set gb_span [list [expr {$gb_n - 0.19}] [expr {$gb_n + 0.19}]]
+set xn_straps {}
+set sites {}
+for {set k 8} {$k < $row_nf} {incr k 8} {
+    set xs [expr {$k * $pn}]
+    if {$xs > [stripe $blk(MN2A) [dict get $blk(MN2A) nf]] - 1.0 && $xs < [stripe $blk(MN2B) 0] + 1.0} {
+        continue
+    }
+    foreach plate $cx_plates {
+        if {$xs > [lindex $plate 0] + 2.0 && $xs < [lindex $plate 2] - 2.0} {
+            lappend sites $xs
+        }
     }
 }
+foreach xs [lmap {a b} $sites {set a}] {
+    gate_tap $gb_n [expr {$xs - $xn_strap_w / 2.0}] [expr {$xs + $xn_strap_w / 2.0}]
+    vstrap [expr {$xs - $xn_strap_w / 2.0}] [expr {$xs + $xn_strap_w / 2.0}] [expr {$plate_top - 0.5}] [lindex $gb_span 1] $gb_span
+    lappend xn_straps $xs
+}
 
-# Bring YF from CF's top plate down to MF's gate join
-lassign [mim_top $cf_plate] t0 t1 t2 -
-set yf_land [expr {[dict get $mf gt] + 0.6}]
-rect m2 $yf_j0 [dict get $mf gt] $yf_j1 [expr {$yf_land + 0.7}]
-via via2 [expr {$yf_j0 + 0.1}] $yf_land [expr {$yf_j1 - 0.1}] [expr {$yf_land + 0.6}]
-rect m3 $yf_j0 [expr {$yf_land - 0.03}] [expr {$yf_j1 + 0.8}] [expr {$yf_land + 1.8}]
-via via3 [expr {$yf_j0 + 0.05}] [expr {$yf_land + 1.0}] [expr {$yf_j1 + 0.75}] [expr {$yf_land + 1.6}]
-set h0 [expr {$cf_plate_y0 - 1.0}]
-set h1 [expr {$cf_plate_y0 - 0.4}]
-rect m4 [expr {$t2 - 1.0}] $h0 $t2 [expr {$t1 + 0.5}]
-rect m4 [expr {$t2 - 1.0}] $h0 [expr {$yf_j1 + 0.8}] $h1
-rect m4 $yf_j0 [expr {$yf_land + 0.95}] [expr {$yf_j1 + 0.8}] $h1
+# X risers from the bar to MP1's gate joins, outside the row
+foreach {half join side} [list $mp1a [list $x_join0 $x_join1] left $mp1b [list $x_joinb0 $x_joinb1] right] {
+    if {$side eq "left"} {
+        set xr0 [expr {$core_x0 + 0.3}]
+        set xr1 [expr {$xr0 + $x_riser_w}]
+    } else {
+        set xr1 [expr {$core_x1 - 0.3}]
+        set xr0 [expr {$xr1 - $x_riser_w}]
+    }
+    set yb [dict get $half gb]
+    rect m4 $xr0 $bar0 $xr1 [expr {$yb + 0.35}]
+    via via3 [expr {$xr0 + 0.1}] [expr {$yb - 0.25}] [expr {$xr1 - 0.1}] [expr {$yb + 0.25}]
+    rect m3 [expr {min($xr0, [lindex $join 0])}] [expr {$yb - 0.3}] [expr {max($xr1, [lindex $join 1])}] [expr {$yb + 0.3}]
+    via via2 [expr {[lindex $join 0] + 0.1}] [expr {$yb - 0.14}] [expr {[lindex $join 1] - 0.1}] [expr {$yb + 0.14}]
+}
+puts "layout: CX at y [format %.2f $y_cx], [llength $xn_straps] XN straps"
 
 # Label the ports in order
-label_port VDD m1 [expr {$x_mpb + $fx_mpb - 0.115}] [expr {$y_p - 0.5}] [expr {$x_mpb + $fx_mpb + 0.115}] [expr {$y_p + 0.5}] 1
-label_port VSS m1 [expr {$x_mn2 - 0.5}] [expr {$y_n - $fy_mn - 0.115}] [expr {$x_mn2 + 0.5}] [expr {$y_n - $fy_mn + 0.115}] 2
+label_port VDD m2 [expr {$core_x1 - 3.0}] $rail_p0 [expr {$core_x1 - 1.0}] $rail_p1 1
+label_port VSS m2 [expr {$core_x1 - 3.0}] $rail_n0 [expr {$core_x1 - 1.0}] $rail_n1 2
 label_port X m4 $cx_x0 $bar0 [expr {$cx_x0 + 1.0}] $bar1 3
 set xo [lindex $rfout_straps end]
-set yo [expr {([lindex [dict get [lindex $mnc end] up] 1] + [lindex [dict get $mf lo] 0]) / 2.0}]
+set yo [expr {([lindex [dict get $mnc3 up] 1] + [lindex [dict get $mf lo] 0]) / 2.0}]
 label_port RFOUT m3 [expr {$xo - 0.4}] [expr {$yo - 0.4}] [expr {$xo + 0.4}] [expr {$yo + 0.4}] 4
-label_port VBN m2 [expr {$x_rbn - 0.16}] [expr {$y_vbn - 0.63}] [expr {$x_rbn + 0.16}] [expr {$y_vbn + 0.63}] 5
-label_port VBC m2 $vbc_j0 [expr {$y_mnc - 0.4}] $vbc_j1 [expr {$y_mnc + 0.4}] 6
-label_port VBP m2 $vbp_j0 [expr {$y_p - 0.4}] $vbp_j1 [expr {$y_p + 0.4}] 7
-label_port VBF m2 [expr {$x_rbf - 0.16}] [expr {$y_vbf - 0.63}] [expr {$x_rbf + 0.16}] [expr {$y_vbf + 0.63}] 8
+set yi [expr {($y_rbn + $y_c1) / 2.0 + 0.3}]
+label_port INB m3 [expr {$x_inb - 0.4}] [expr {$yi - 0.3}] [expr {$x_inb + 0.4}] [expr {$yi + 0.3}] 5
+set yi [expr {($rail_p1 + $y_a) / 2.0}]
+label_port IPB m3 [expr {$x_ipb - 0.3}] [expr {$yi - 0.2}] [expr {$x_ipb + 0.3}] [expr {$yi + 0.2}] 6
+label_port VBC m2 $vbc_j0 [expr {$y_c2 - 0.4}] $vbc_j1 [expr {$y_c2 + 0.4}] 7
+label_port VBF m2 [expr {$x_vbf - 0.43}] [expr {$y_a - 0.19}] [expr {$x_vbf + 0.43}] [expr {$y_a + 0.19}] 8
 
 # Name the inner nets for probing
 set xs [lindex $y_straps 0]
-set ym [expr {([dict get $mn1 gt] + $y_rf - $fx_rf) / 2.0}]
+set ym [expr {$y_mp1 - 3.5}]
 label_net Y m3 [expr {$xs - 0.4}] [expr {$ym - 0.2}] [expr {$xs + 0.4}] [expr {$ym + 0.2}]
 set xs [lindex $n2_straps 0]
-set ym [expr {$y_n + $fy_mn + $ring_sep / 2.0}]
+set ym [expr {$y_c1 + $row_fy + $ring_sep / 2.0}]
 label_net N2 m3 [expr {$xs - 0.4}] [expr {$ym - 0.2}] [expr {$xs + 0.4}] [expr {$ym + 0.2}]
-label_net XN m3 [expr {$x_cx - 0.4}] [expr {$bar0 - 0.2}] [expr {$x_cx + 0.4}] [expr {$bar0 + 0.2}]
-label_net YF m3 $yf_j0 [expr {$yf_land + 0.1}] $yf_j1 [expr {$yf_land + 0.5}]
+set xs [lindex $xn_straps 0]
+set ym [expr {($rail_n0 + $bar1) / 2.0}]
+label_net XN m3 [expr {$xs - 0.3}] [expr {$ym - 0.2}] [expr {$xs + 0.3}] [expr {$ym + 0.2}]
+set ym [expr {($upper_top + $rail_p0) / 2.0}]
+label_net YF m3 [expr {$x_yf - 0.3}] [expr {$ym - 0.2}] [expr {$x_yf + 0.3}] [expr {$ym + 0.2}]
+label_net VBP m3 [expr {$x_vbp - 0.3}] [expr {$ym - 0.2}] [expr {$x_vbp + 0.3}] [expr {$ym + 0.2}]
+set ym [expr {($y_rbn + $y_c1) / 2.0 + 0.3}]
+label_net NR m3 [expr {$x_nr - 0.4}] [expr {$ym - 0.3}] [expr {$x_nr + 0.4}] [expr {$ym + 0.3}]
 
 # Write the cells and the GDS
 select top cell

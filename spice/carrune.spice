@@ -2,14 +2,27 @@
 
 .include lna_core.spice
 
+* Supply routes
+* The floorplan puts the VDD and VSS pads on one side of the IP, the core
+* 150 um from them and the bias cell, detectors, mux and logic 250 um away.
+* The core's pair is 20 um of metal4 each (0.047 ohm/sq, 7.5 squares, with
+* their via arrays), the others share a 5 um metal4 pair (50 squares).
+.param r_core_vdd=0.4 r_core_vss=0.4 r_aux_vdd=2.4 r_aux_vss=2.4
+
 * Every C below is a wire or pad estimate of the undrawn top level. The drawn
 * core brings its own wiring, MIM bottom plates and deep n-well from extraction.
 .subckt carrune VDD VSS RFIN RFOUT TEST_EN TEST_SEL ATEST_A ATEST_B
-xcore VDD VSS RFIN RFOUT VBN VBC VBP VBF lna_core
-xbias VDD VSS VBN VBC VBP VBF IREP IDET bias_beta
-xdet VDD VSS RFIN RFOUT IDET DET_EN DET_EN_B DETIN DETOUT det_pair
-xmux VDD VSS TEST_EN TEST_SEL DETIN DETOUT IREP MUX_DET MUX_DET_B MUX_BIAS MUX_BIAS_B ATEST_A ATEST_B test_mux
-xctrl TEST_EN TEST_SEL DET_EN DET_EN_B MUX_DET MUX_DET_B MUX_BIAS MUX_BIAS_B VDD VSS carrune_ctrl
+xcore VDD_CORE VSS_CORE RFIN RFOUT INB IPB VBC VBF lna_core
+xbias VDD_AUX VSS_AUX INB VBC IPB VBF IREP IDET bias_beta
+xdet VDD_AUX VSS_AUX RFIN RFOUT IDET DET_EN DET_EN_B DETIN DETOUT det_pair
+xmux VDD_AUX VSS_AUX TEST_EN TEST_SEL DETIN DETOUT IREP MUX_DET MUX_DET_B MUX_BIAS MUX_BIAS_B ATEST_A ATEST_B test_mux
+xctrl TEST_EN TEST_SEL DET_EN DET_EN_B MUX_DET MUX_DET_B MUX_BIAS MUX_BIAS_B VDD_AUX VSS_AUX carrune_ctrl
+
+* Routes from the pads
+rvdd_core VDD VDD_CORE {r_core_vdd}
+rvss_core VSS VSS_CORE {r_core_vss}
+rvdd_aux VDD VDD_AUX {r_aux_vdd}
+rvss_aux VSS VSS_AUX {r_aux_vss}
 
 * Pads
 cpad_rfin RFIN VSS 100f
@@ -22,10 +35,10 @@ cpad_atest_b ATEST_B VSS 100f
 cw_rfin RFIN VSS 30f
 cw_rfout RFOUT VSS 40f
 
-* Bias routes from the reference to the core
-cw_vbn VBN VSS 20f
+* Bias routes from the bias cell to the core
+cw_inb INB VSS 20f
+cw_ipb IPB VSS 20f
 cw_vbc VBC VSS 20f
-cw_vbp VBP VSS 20f
 cw_vbf VBF VSS 20f
 cw_irep IREP VSS 15f
 cw_idet IDET VSS 15f

@@ -29,18 +29,11 @@ T {As M6. IREP within 2% of Iref
 from 0 to 1.3 V} 2480 -485 0 1 0.2 0.2 {}
 T {2 fingers, 0.3 Iref is 10 uA} 3040 -625 0 0 0.2 0.2 {}
 T {VBN line} 0 80 0 0 0.3 0.3 {}
-T {52 unit fingers, 8.7 Iref} 260 255 0 0 0.2 0.2 {}
-T {MNC replica at MNC density. Holds the M10 drain
-at the N2 level, so MN2 copies M10 exactly} 260 395 0 0 0.2 0.2 {}
-T {Eight core fingers at MN2 density} 260 535 0 0 0.2 0.2 {}
-T {21 kohm} 600 420 0 0 0.2 0.2 {}
-T {2 pF, bottom plate on VSS, 3.7 MHz corner} 830 370 0 0 0.2 0.2 {}
+T {52 unit fingers, 8.7 Iref into the
+VBN reference in the core} 260 255 0 0 0.2 0.2 {}
 T {VBP line} 1200 80 0 0 0.3 0.3 {}
-T {One MPB finger at 1.5 Iref} 1460 255 0 0 0.2 0.2 {}
-T {1.5 times M1} 1460 395 0 0 0.2 0.2 {}
-T {25 kohm, 21 kohm at the low corner} 1800 420 0 0 0.2 0.2 {}
-T {5.9 pF, bottom plate on VDD, the MPB source.
-1.1 MHz corner} 1930 260 0 0 0.2 0.2 {}
+T {1.5 times M1, sinks the VBP
+reference in the core} 1360 475 0 0 0.2 0.2 {}
 T {VBF line} 2400 80 0 0 0.3 0.3 {}
 T {22 unit fingers, 3.7 Iref} 2660 255 0 0 0.2 0.2 {}
 T {MF replica at MF current density, body on
@@ -152,60 +145,6 @@ N 2620 -430 2620 -360 {lab=IREP}
 N 2620 -360 3260 -360 {lab=IREP}
 N 2900 -570 2900 -520 {lab=IDET}
 N 2900 -520 3260 -520 {lab=IDET}
-N 0 160 120 160 {lab=VDD}
-N 120 160 240 160 {lab=VDD}
-N 120 160 120 250 {lab=VDD}
-N 120 280 240 280 {lab=VDD}
-N 240 160 240 280 {lab=VDD}
-N 0 280 80 280 {lab=VP}
-N 120 310 120 350 {lab=NB}
-N 120 350 120 370 {lab=NB}
-N 120 370 120 390 {lab=NB}
-N 40 370 120 370 {lab=NB}
-N 40 370 40 560 {lab=NB}
-N 40 560 80 560 {lab=NB}
-N 120 350 300 350 {lab=NB}
-N 300 350 550 350 {lab=NB}
-N 610 350 700 350 {lab=VBN}
-N 700 350 960 350 {lab=VBN}
-N 120 450 120 490 {lab=NR}
-N 120 490 120 530 {lab=NR}
-N 120 590 120 720 {lab=VSS}
-N 120 560 240 560 {lab=VSS}
-N 120 420 240 420 {lab=VSS}
-N 240 420 240 560 {lab=VSS}
-N 240 560 240 720 {lab=VSS}
-N 580 370 580 720 {lab=VSS}
-N 700 410 700 720 {lab=VSS}
-N 0 720 120 720 {lab=VSS}
-N 120 720 240 720 {lab=VSS}
-N 240 720 580 720 {lab=VSS}
-N 580 720 700 720 {lab=VSS}
-N 1200 160 1320 160 {lab=VDD}
-N 1320 160 1440 160 {lab=VDD}
-N 1440 160 1900 160 {lab=VDD}
-N 1320 160 1320 250 {lab=VDD}
-N 1320 280 1440 280 {lab=VDD}
-N 1440 160 1440 280 {lab=VDD}
-N 1900 160 1900 290 {lab=VDD}
-N 1320 310 1320 330 {lab=PB}
-N 1320 330 1320 350 {lab=PB}
-N 1320 350 1320 390 {lab=PB}
-N 1240 280 1280 280 {lab=PB}
-N 1240 280 1240 330 {lab=PB}
-N 1240 330 1320 330 {lab=PB}
-N 1320 350 1500 350 {lab=PB}
-N 1500 350 1750 350 {lab=PB}
-N 1200 420 1280 420 {lab=VN}
-N 1810 350 1900 350 {lab=VBP}
-N 1900 350 2160 350 {lab=VBP}
-N 1320 450 1320 720 {lab=VSS}
-N 1320 420 1440 420 {lab=VSS}
-N 1440 420 1440 720 {lab=VSS}
-N 1780 370 1780 720 {lab=VSS}
-N 1200 720 1320 720 {lab=VSS}
-N 1320 720 1440 720 {lab=VSS}
-N 1440 720 1780 720 {lab=VSS}
 N 2400 160 2520 160 {lab=VDD}
 N 2520 160 2640 160 {lab=VDD}
 N 2520 160 2520 250 {lab=VDD}
@@ -281,9 +220,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 1340 -600 0 0 {name=M7 W=0.42 L=20 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -300 0 0 {name=M8 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 -450 0 0 {name=M2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 280 0 0 {name=M9 W=1040 L=4 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 560 0 0 {name=M10 W=2.5 L=0.15 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 420 0 0 {name=M21 W=2.5 L=0.15 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 280 0 0 {name=M11 W=5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 420 0 0 {name=M12 W=15 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 280 0 0 {name=M13 W=440 L=4 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 420 0 0 {name=M14 W=2.8 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -291,21 +227,15 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 660 0 0 {name=M15 W=55 L=1 nf=11 mult=1 
 C {sky130_fd_pr/res_high_po.sym} 2520 560 0 0 {name=R7 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 560 0 0 {name=l32 lab=VSS}
 C {devices/lab_wire.sym} 2520 610 0 0 {name=l33 lab=FD}
-C {devices/lab_wire.sym} 120 490 0 0 {name=l34 lab=NR}
-C {devices/lab_pin.sym} 80 420 0 0 {name=l35 lab=VBC}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 280 0 0 {name=M16 W=180 L=4 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 420 0 0 {name=M17 W=2.5 L=0.15 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -600 0 1 {name=M18 W=120 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -460 0 1 {name=M19 W=30 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 -600 0 0 {name=M20 W=36 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 660 -180 0 0 {name=R1 W=1.41 L=30 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 580 350 3 0 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1780 350 3 0 {name=R3 W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2980 350 3 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 3720 560 0 0 {name=R5 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 4180 350 3 0 {name=R6 W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 380 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 320 2 0 {name=C2 model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 380 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 380 0 0 {name=C4 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -400 0 0 {name=l1 lab=VN}
@@ -317,11 +247,7 @@ C {devices/lab_pin.sym} 1760 -540 0 0 {name=l6 lab=VP}
 C {devices/lab_pin.sym} 2500 -720 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 2760 -660 0 0 {name=l8 lab=VP}
 C {devices/lab_pin.sym} 2720 -460 0 1 {name=l9 lab=VN}
-C {devices/lab_pin.sym} 0 160 0 0 {name=l10 lab=VDD}
-C {devices/lab_pin.sym} 0 720 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l12 lab=VP}
-C {devices/lab_pin.sym} 1200 160 0 0 {name=l13 lab=VDD}
-C {devices/lab_pin.sym} 1200 720 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 1200 420 0 0 {name=l15 lab=VN}
 C {devices/lab_pin.sym} 2400 160 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 2400 720 0 0 {name=l17 lab=VSS}
@@ -333,17 +259,33 @@ C {devices/lab_wire.sym} 380 -530 0 0 {name=l22 lab=K1}
 C {devices/lab_wire.sym} 660 -240 0 0 {name=l23 lab=NS}
 C {devices/lab_wire.sym} 1360 -450 0 0 {name=l24 lab=SU}
 C {devices/lab_wire.sym} 2620 -530 0 0 {name=l25 lab=K2}
-C {devices/lab_wire.sym} 300 350 0 0 {name=l26 lab=NB}
-C {devices/lab_wire.sym} 1500 350 0 0 {name=l27 lab=PB}
 C {devices/lab_wire.sym} 2700 350 0 0 {name=l28 lab=FB}
 C {devices/lab_wire.sym} 2520 490 0 0 {name=l29 lab=FL}
 C {devices/lab_wire.sym} 3900 350 0 0 {name=l30 lab=CB}
 C {devices/lab_wire.sym} 3720 490 0 0 {name=l31 lab=CS}
 C {devices/iopin.sym} 200 -720 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 200 -80 0 1 {name=p2 lab=VSS}
-C {devices/opin.sym} 960 350 0 0 {name=p3 lab=VBN}
 C {devices/opin.sym} 4560 350 0 0 {name=p4 lab=VBC}
-C {devices/opin.sym} 2160 350 0 0 {name=p5 lab=VBP}
 C {devices/opin.sym} 3360 350 0 0 {name=p6 lab=VBF}
 C {devices/opin.sym} 3260 -360 0 0 {name=p7 lab=IREP}
 C {devices/opin.sym} 3260 -520 0 0 {name=p8 lab=IDET}
+N 0 160 120 160 {lab=VDD}
+N 120 160 120 250 {lab=VDD}
+N 120 280 160 280 {lab=VDD}
+N 160 160 160 280 {lab=VDD}
+N 120 160 160 160 {lab=VDD}
+N 0 280 80 280 {lab=VP}
+N 120 310 120 350 {lab=INB}
+N 120 350 400 350 {lab=INB}
+N 1200 420 1280 420 {lab=VN}
+N 1320 350 1320 390 {lab=IPB}
+N 1320 350 1600 350 {lab=IPB}
+N 1320 450 1320 720 {lab=VSS}
+N 1320 420 1440 420 {lab=VSS}
+N 1440 420 1440 720 {lab=VSS}
+N 1200 720 1320 720 {lab=VSS}
+N 1320 720 1440 720 {lab=VSS}
+C {devices/opin.sym} 400 350 0 0 {name=p3 lab=INB}
+C {devices/iopin.sym} 1600 350 0 0 {name=p5 lab=IPB}
+C {devices/lab_pin.sym} 0 160 0 0 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 1200 720 0 0 {name=l14 lab=VSS}

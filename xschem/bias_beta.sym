@@ -17,15 +17,15 @@ T {VDD} 5 -85 0 0 0.2 0.2 {}
 B 5 -2.5 107.5 2.5 112.5 {name=VSS dir=inout}
 L 7 0 110 0 90 {}
 T {VSS} 5 70 0 0 0.2 0.2 {}
-B 5 137.5 -52.5 142.5 -47.5 {name=VBN dir=out}
+B 5 137.5 -52.5 142.5 -47.5 {name=INB dir=out}
 L 7 140 -50 120 -50 {}
-T {VBN} 115 -57 0 1 0.2 0.2 {}
+T {INB} 115 -57 0 1 0.2 0.2 {}
 B 5 137.5 -32.5 142.5 -27.5 {name=VBC dir=out}
 L 7 140 -30 120 -30 {}
 T {VBC} 115 -37 0 1 0.2 0.2 {}
-B 5 137.5 -12.5 142.5 -7.5 {name=VBP dir=out}
+B 5 137.5 -12.5 142.5 -7.5 {name=IPB dir=inout}
 L 7 140 -10 120 -10 {}
-T {VBP} 115 -17 0 1 0.2 0.2 {}
+T {IPB} 115 -17 0 1 0.2 0.2 {}
 B 5 137.5 7.5 142.5 12.5 {name=VBF dir=out}
 L 7 140 10 120 10 {}
 T {VBF} 115 3 0 1 0.2 0.2 {}
