@@ -17,6 +17,9 @@ cblock port rfin 100p
 rmixer rfout 0 2k
 cmixer rfout 0 0.5p
 
+* MF's p-well junction beyond Magic's linear estimate, as the top level adds it
+cdnw_mf rfout vdd_core 32f
+
 * Test-current outputs into the loads that the detectors and the mux present
 rirep irep 0 1k
 ridet idet 0 60k

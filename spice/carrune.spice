@@ -31,6 +31,12 @@ cpad_test_sel TEST_SEL VSS 100f
 cpad_atest_a ATEST_A VSS 100f
 cpad_atest_b ATEST_B VSS 100f
 
+* MF's isolated p-well against its deep n-well
+* Magic extracts this junction as a linear 14.6 fF (121.7 um2 at 120 aF/um2).
+* The kit's pw2dn diode gives 45.7 to 48.2 fF from -20 to 85 C at the 1.1 V
+* across it, so the difference is added here.
+cdnw_mf RFOUT VDD_CORE 32f
+
 * Signal routes, including the detector taps
 cw_rfin RFIN VSS 30f
 cw_rfout RFOUT VSS 40f
