@@ -91,6 +91,32 @@ build/layout/lna_core_merged.spice: build/layout/lna_core.gds layout/lna_core_ex
 	@grep -q '^extract: wrote' build/layout/lna_core_extract.log && grep -q '^.subckt lna_core ' $@ || { rm -f $@; echo "extraction failed, see build/layout/lna_core_extract.log" >&2; exit 1; }
 	sed -i -E 's/ M=([0-9]+)$$/ mult=\1 m=\1/' $@
 
+# Detector pair layout
+# Its generated cells sit in a folder of their own, because the core's script
+# deletes every generated cell in build/layout before it draws.
+DET_LAYOUT := build/layout/det_pair
+layout: $(DET_LAYOUT)/det_pair.gds $(DET_LAYOUT)/det_pair_merged.spice
+
+$(DET_LAYOUT)/det_pair.gds: layout/det_pair.tcl
+	@mkdir -p $(DET_LAYOUT)
+	LAYOUT_OUT=$(DET_LAYOUT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/det_pair.tcl </dev/null >$(DET_LAYOUT)/det_pair.log 2>&1 || true
+	@grep '^layout:' $(DET_LAYOUT)/det_pair.log || true
+	@grep -q '^layout: DRC errors 0$$' $(DET_LAYOUT)/det_pair.log && test -s $@ || { rm -f $@; echo "layout failed, see $(DET_LAYOUT)/det_pair.log" >&2; exit 1; }
+
+# Parallel fingers merged, for the chip-level simulations
+$(DET_LAYOUT)/det_pair_merged.spice: $(DET_LAYOUT)/det_pair.gds layout/det_pair_extract.tcl
+	LAYOUT_OUT=$(DET_LAYOUT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/det_pair_extract.tcl </dev/null >$(DET_LAYOUT)/det_pair_extract.log 2>&1 || true
+	@grep -q '^extract: wrote' $(DET_LAYOUT)/det_pair_extract.log && grep -q '^.subckt det_pair ' $@ || { rm -f $@; echo "extraction failed, see $(DET_LAYOUT)/det_pair_extract.log" >&2; exit 1; }
+	sed -i -E 's/ M=([0-9]+)$$/ mult=\1 m=\1/' $@
+
+# Detector pair layout picture
+plots: doc/plots/det_pair_layout.png
+
+doc/plots/det_pair_layout.png: $(DET_LAYOUT)/det_pair.gds scripts/plot_layout.py
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py $< $@
+
 # Datasheet plots from the last signoff run, and the layout picture
 PLOT_RUN ?= build/signoff/carrune
 plots: layout
