@@ -3,9 +3,9 @@
 .param vdd=1.8
 .param pin_dbm=-26
 
-* Tap ratio kin/kout of the detector pair and the fixed match constant, in dB
-.param tap_ratio_db=17.5012
-.param match_db=0.08
+* Tap ratio kin/kout of the detector pair at 1 GHz and tt, and the fixed match constant, in dB
+.param tap_ratio_db=18.495
+.param match_db=0.38
 
 .include harness.spice
 
@@ -22,63 +22,69 @@ vk_tap k_tap 0 {tap_ratio_db}
 vk_match k_match 0 {match_db}
 
 .control
+save atest_a atest_b rfout port src k_vdd k_pin k_tap k_match vdd#branch
+save @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+
 * Ramp at a coarse step, since the port is quiet until the tone reading
-save all @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 10n 6u
-meas tran iref find @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=6u
-meas tran idd avg i(vdd) from=5.5u to=6u
+* The input stage's bias settles with a time constant of about 0.3 us, so the
+* ramp runs to 12 us, where the detector outputs are settled.
+tran 10n 12u
+meas tran iref find @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=12u
+meas tran idd avg i(vdd) from=11u to=12u
 let iref_ua = iref * 1e6
 let idd_ma = -idd * 1e3
 print iref_ua idd_ma
+
+* Take the no-tone reading from the settled ramp, as a tester reads it
+meas tran in_quiet avg v(atest_a) from=11u to=12u
+meas tran out_quiet avg v(atest_b) from=11u to=12u
+let pin = v(k_pin)[0]
+let tap_ratio = v(k_tap)[0]
+let match_constant = v(k_match)[0]
 
 * Hold the supply and the mode pin at their final values for every later analysis
 let supply = v(k_vdd)[length(v(k_vdd)) - 1]
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vtest_en[pwl] = [ 0 $&supply 1 $&supply ]
 
-* No-tone reading: the settled detector outputs with the port quiet
-op
-let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-let idd_ma = -i(vdd) * 1e3
-print iref_ua idd_ma
-let in_quiet = v(atest_a)
-let out_quiet = v(atest_b)
-let pin = v(k_pin)
-let tap_ratio = v(k_tap)
-let match_constant = v(k_match)
-
-* Tone reading after the detectors have settled, and the large-signal gain
+* Read the tone after a 1.5 us dwell, averaged over its last 100 periods
+* The detectors follow within 0.3 us, and the tone moves the input stage's bias
+* with a time constant of about 0.3 us (XN behind RBN, whose CX the inverter
+* multiplies). At 1.5 us the figure is within 0.007 dB of its value at 6 us at
+* tt, ss_cold, ss_hot and the high-RC crossing at -30 dBm. The 20 ps step reads
+* the input detector's shift high, by 0.17 dB of the figure at -30 dBm and about
+* 0.015 dB at -22 dBm at tt, measured against steps down to 2.5 ps. A finer step
+* costs 2.5 times the run time per halving.
 let amplitude = 2 * sqrt(0.1 * 10^(pin / 10))
 alter @vsrc[sin] = [ 0 $&amplitude 1e9 0 ]
-tran 20p 450n
-meas tran in_tone avg v(atest_a) from=400n to=450n
-meas tran out_tone avg v(atest_b) from=400n to=450n
+tran 20p 1.5u
+meas tran in_tone avg v(atest_a) from=1.4u to=1.5u
+meas tran out_tone avg v(atest_b) from=1.4u to=1.5u
 let phase = 2 * pi * 1e9 * time
 let in_phase = v(rfout) * cos(phase)
 let quadrature = v(rfout) * sin(phase)
-meas tran out_i integ in_phase from=440n to=450n
-meas tran out_q integ quadrature from=440n to=450n
-let vav = sqrt(0.1 * 10^(op1.pin / 10))
+meas tran out_i integ in_phase from=1.49u to=1.5u
+meas tran out_q integ quadrature from=1.49u to=1.5u
+let vav = sqrt(0.1 * 10^(tran1.pin / 10))
 let tone_gain = 20 * log10(2 / 10n * sqrt(out_i^2 + out_q^2) / vav)
 
 * Normal-mode .ac gain of the same sample
 alter vtest_en dc = 0
 alter @vtest_en[pwl] = [ 0 0 1 0 ]
-op
 ac lin 1 1e9 1e9
 let ac_gain = db(2 * v(rfout) / v(src))
 let zin = 50 * v(port) / (v(src) - v(port))
 let match_term_db = db(1 + (zin - 50) / (zin + 50))
 
 * Tester's gain and its parts
-* Each analysis opens a new plot (tran1 ramp, op1 quiet, tran2 tone, op2 and ac1
+* Each analysis opens a new plot (tran1 ramp and no-tone reading, tran2 tone, ac1
 * normal mode), so the readings are taken from theirs by name.
-let in_shift_mv = 1e3 * (tran2.in_tone - op1.in_quiet)
-let out_shift_mv = 1e3 * (tran2.out_tone - op1.out_quiet)
-let detector_gain_db = op1.tap_ratio + 10 * log10(out_shift_mv / in_shift_mv) + op1.match_constant
+let in_shift_mv = 1e3 * (tran2.in_tone - tran1.in_quiet)
+let out_shift_mv = 1e3 * (tran2.out_tone - tran1.out_quiet)
+let detector_gain_db = tran1.tap_ratio + 10 * log10(out_shift_mv / in_shift_mv) + tran1.match_constant
 let gain_error_db = detector_gain_db - ac_gain
 let compression_db = tran2.tone_gain - ac_gain
-let remainder_db = gain_error_db - (op1.match_constant - match_term_db) - compression_db
+let remainder_db = gain_error_db - (tran1.match_constant - match_term_db) - compression_db
 print in_shift_mv out_shift_mv detector_gain_db ac_gain gain_error_db match_term_db compression_db remainder_db
 .endc
 .end

@@ -17,7 +17,7 @@ set mj_w      0.84
 set short_l   0.15
 set ri_body   15.94
 set ri_bodies 4
-set ro_l      8.0
+set ro_l      6.5
 set cb_side   10.0
 set cf_side   32.0
 set unit      1.8

@@ -23,7 +23,7 @@ set cx_units  6
 set cf_unit   23
 set cpr_unit  54
 set rf_l      5.7
-set rbn_l     20
+set rbn_l     10
 set rbf_l     20
 set rpr_l     24
 

@@ -88,15 +88,40 @@ proc join_words {items} {
 }
 
 # Parse arguments
+# A spread option names a row whose readings are also counted against bands
+# of their own, for example --spread detector_gain=0.8,1.0.
+set spreads [dict create]
 if {[llength $argv] >= 2 && [lindex $argv 0] eq "corners"} {
     set mode corners
     set config_path [lindex $argv 1]
 } elseif {[llength $argv] >= 5 && [lindex $argv 0] eq "table"} {
     set mode table
     lassign $argv -> config_path runs_path out_path
-    set benches [lrange $argv 4 end]
+    set benches {}
+    set rest [lrange $argv 4 end]
+    while {[llength $rest] > 0} {
+        set rest [lassign $rest word]
+        if {$word ne "--spread"} {
+            lappend benches $word
+            continue
+        }
+        set rest [lassign $rest spread]
+        if {![regexp {^(\w+)=([0-9.,]+)$} $spread -> row_name bounds]} {
+            fail "--spread takes ROW=BOUND,BOUND, not \"$spread\""
+        }
+        set bounds [split $bounds ,]
+        foreach bound $bounds {
+            if {![string is double -strict $bound] || $bound <= 0} {
+                fail "--spread $row_name has a bound that is not a positive number: \"$bound\""
+            }
+        }
+        dict set spreads $row_name [lsort -real $bounds]
+    }
+    if {[llength $benches] == 0} {
+        fail "table needs at least one bench"
+    }
 } else {
-    fail "usage: tclsh scripts/crossings.tcl corners CONFIG | table CONFIG RUNS OUTPUT BENCH..."
+    fail "usage: tclsh scripts/crossings.tcl corners CONFIG | table CONFIG RUNS OUTPUT \[--spread ROW=BOUND,...\] BENCH..."
 }
 
 # Take the crossing corners from the configuration itself
@@ -152,13 +177,89 @@ foreach bench $benches {
     }
 }
 
+# Check the spread rows
+foreach row_name [dict keys $spreads] {
+    set found 0
+    dict for {bench bench_rows} $rows {
+        foreach row $bench_rows {
+            if {[dict get $row name] eq $row_name} {
+                set found 1
+            }
+        }
+    }
+    if {!$found} {
+        fail "--spread names $row_name, which no row of the benches run is called"
+    }
+}
+
+# List the runs of one bench at one corner
+# signoff names each run folder CORNER, then _NAME_VALUE for a condition set with
+# --at, then _sample_N for a mismatch sample. The result maps each condition to
+# its nominal folder (or "") and its sample folders by number.
+proc list_runs {folder corner_name} {
+    set runs [dict create]
+    foreach path [lsort [glob -nocomplain -type d -directory $folder *]] {
+        set tail [file tail $path]
+        set length [string length $corner_name]
+        if {[string range $tail 0 $length-1] ne $corner_name} {
+            fail "run folder $path does not belong to corner $corner_name"
+        }
+        set condition [string range $tail $length end]
+        set sample ""
+        regexp {^(.*)_sample_([0-9]+)$} $condition -> condition sample
+        if {$condition ne "" && ![regexp {^_.+_[^_]+$} $condition]} {
+            fail "cannot read the conditions of run folder $path"
+        }
+        if {![dict exists $runs $condition]} {
+            dict set runs $condition [dict create nominal "" samples [dict create]]
+        }
+        if {$sample eq ""} {
+            dict set runs $condition nominal $path
+        } else {
+            dict set runs $condition samples $sample $path
+        }
+    }
+    return $runs
+}
+
+# Describe the runs for comparison between corners
+proc run_layout {runs} {
+    set layout {}
+    dict for {condition run} $runs {
+        lappend layout [list $condition [expr {[dict get $run nominal] ne ""}] \
+            [lsort -integer [dict keys [dict get $run samples]]]]
+    }
+    return [lsort -index 0 $layout]
+}
+
+# Order conditions by value, numerically where both are numbers
+proc condition_value {condition} {
+    regexp {^_.+_([^_]+)$} $condition -> value
+    return $value
+}
+
+proc compare_conditions {first second} {
+    set a [condition_value $first]
+    set b [condition_value $second]
+    if {[string is double -strict $a] && [string is double -strict $b]} {
+        return [expr {$a < $b ? -1 : $a > $b}]
+    }
+    return [string compare $a $b]
+}
+
 # Read every run
+# Each bench must have been run at the same conditions and with the same samples
+# at every corner, and every condition with the same samples, so a run that
+# stopped early or lost a folder fails here rather than thinning the table.
 set results [dict create]
+set readings [dict create]
 set settings [dict create]
 set sample_counts [dict create]
 set run_count 0
+set simulation_count 0
 foreach bench $benches {
     report "reading $bench at [llength $corners] corners"
+    set first_layout ""
     foreach corner $corners {
         set corner_name [dict get $corner name]
         set run $runs_path/${bench}_$corner_name
@@ -166,46 +267,73 @@ foreach bench $benches {
         if {![file isdirectory $folder]} {
             fail "no run of $bench at $corner_name in $folder (see $run.log)"
         }
-        set nominal {}
-        set samples {}
-        foreach path [lsort [glob -nocomplain -type d -directory $folder *]] {
-            if {[regexp {_sample_[0-9]+$} $path]} {
-                lappend samples $path
-            } else {
-                lappend nominal $path
+        if {![file exists $run.log] || ![regexp -line {^Not a sign-off\.} [read_text $run.log "log $run.log"]]} {
+            fail "signoff sim of $bench at $corner_name did not finish (see $run.log)"
+        }
+        set runs [list_runs $folder $corner_name]
+        if {[dict size $runs] == 0} {
+            fail "no run folder of $bench at $corner_name in $folder"
+        }
+        set layout [run_layout $runs]
+        set sample_sets [lsort -unique [lmap entry $layout {lindex $entry 2}]]
+        set nominal_sets [lsort -unique [lmap entry $layout {lindex $entry 1}]]
+        if {[llength $sample_sets] != 1 || [llength $nominal_sets] != 1} {
+            fail "$bench at $corner_name was not run with the same samples at each of its conditions (see $folder)"
+        }
+        if {$first_layout eq ""} {
+            set first_layout $layout
+            set first_corner $corner_name
+        } elseif {$layout ne $first_layout} {
+            fail "$bench at $corner_name was not run at the conditions and samples of $first_corner (see $folder)"
+        }
+        set conditions [dict keys $runs]
+        if {[llength $conditions] > 1} {
+            if {"" in $conditions} {
+                fail "$bench at $corner_name has runs both with and without conditions (see $folder)"
             }
+            set conditions [lsort -command compare_conditions $conditions]
         }
-        if {[llength $nominal] != 1} {
-            fail "expected one nominal run of $bench at $corner_name in $folder, found [llength $nominal]"
-        }
-        set nominal [lindex $nominal 0]
-        set suffix [string range [file tail $nominal] [string length $corner_name] end]
-        if {[string range [file tail $nominal] 0 [string length $corner_name]-1] ne $corner_name} {
-            fail "run folder $nominal does not belong to corner $corner_name"
-        }
-        dict set settings $bench $suffix
-        dict set sample_counts $bench [llength $samples]
+        dict set settings $bench $conditions
+        dict set sample_counts $bench [llength [lindex $sample_sets 0]]
         incr run_count
 
-        set nominal_figures [read_figures $nominal]
+        # Read every figure, with the condition and sample that printed it
+        set nominal_figures {}
         set sample_figures {}
-        foreach path $samples {
-            lappend sample_figures [read_figures $path]
+        foreach condition $conditions {
+            set nominal [dict get $runs $condition nominal]
+            if {$nominal ne ""} {
+                lappend nominal_figures [list $condition nominal [read_figures $nominal]]
+                incr simulation_count
+            }
+            dict for {sample path} [dict get $runs $condition samples] {
+                lappend sample_figures [list $condition $sample [read_figures $path]]
+                incr simulation_count
+            }
         }
 
         # Judge sampled rows on every mismatch sample the run has
         foreach row [dict get $rows $bench] {
             set figure [dict get $row _figure]
-            set sources [list $nominal_figures]
+            set row_name [dict get $row name]
+            set sources $nominal_figures
             if {[dict exists $row samples] && [llength $sample_figures] > 0} {
                 set sources $sample_figures
             }
+            if {[llength $sources] == 0} {
+                fail "$bench at $corner_name has no nominal run for row $row_name (see $folder)"
+            }
             set values {}
-            foreach figures $sources {
+            set row_readings {}
+            foreach source $sources {
+                lassign $source condition sample figures
                 if {![dict exists $figures $figure]} {
                     fail "$bench at $corner_name printed no $figure (see $folder)"
                 }
-                lappend values {*}[dict get $figures $figure]
+                foreach value [dict get $figures $figure] {
+                    lappend values $value
+                    lappend row_readings [list $sample $value]
+                }
             }
             set worst [lindex $values 0]
             foreach value $values {
@@ -213,8 +341,11 @@ foreach bench $benches {
                     set worst $value
                 }
             }
-            dict set results $bench $corner_name [dict get $row name] \
+            dict set results $bench $corner_name $row_name \
                 [list $worst [expr {[margin $worst $row] < 0}]]
+            if {[dict exists $spreads $row_name]} {
+                dict set readings $bench $corner_name $row_name $row_readings
+            }
         }
     }
 }
@@ -226,8 +357,8 @@ foreach file $limits_files {
     lappend tail_files "`$file`"
 }
 lappend lines "# Carrune crossing corners" ""
-lappend lines "This page was written by `scripts/crossings.tcl` from the $run_count runs of `make crossings` in `$runs_path/`, one folder `BENCH_CORNER/` for each bench and corner, with the output of `signoff sim` beside it in `BENCH_CORNER.log`." ""
-lappend lines "The five sign-off corners leave out the split-process corners and the corners where the passives sit at the other extreme from the devices. `make crossings` runs the shortest bench of each row once at each of these crossings with `signoff sim $config_path`, outside CI, so the figures are not a sign-off. The core is simulated from its extracted netlist and the other cells from their schematics. The limits are those of [join_words $tail_files]." ""
+lappend lines "This page was written by `scripts/crossings.tcl` from the $run_count runs of `signoff sim` ($simulation_count simulations) that `make crossings` left in `$runs_path/`, one folder `BENCH_CORNER/` for each bench and corner, with the output of `signoff sim` beside it in `BENCH_CORNER.log`." ""
+lappend lines "The five sign-off corners leave out the split-process corners and the corners where the passives sit at the other extreme from the devices. `make crossings` runs the shortest bench of each row at each of these crossings with `signoff sim $config_path`, outside CI, so the figures are not a sign-off. The core is simulated from its extracted netlist and the other cells from their schematics. The limits are those of [join_words $tail_files]." ""
 lappend lines "Each table gives the worst value of every row on the bench at each corner, and a value outside its row's limit is marked (miss). The rows that name their corners do not name the crossings, so every row is judged at every crossing and both supply-current windows are shown. The rows held at tt alone ([join_words $typical_only]) are left out. You rerun the benches and this page with `make crossings`." ""
 
 lappend lines "## Corners" ""
@@ -247,9 +378,11 @@ set misses {}
 foreach bench $benches {
     lappend lines "## $bench" ""
     set notes {}
-    set suffix [dict get $settings $bench]
-    if {[regexp {^_(.+)_([^_]+)$} $suffix -> name value]} {
-        lappend notes "The bench was run at $name = $value."
+    set conditions [dict get $settings $bench]
+    set level_count [llength $conditions]
+    if {[regexp {^_(.+)_([^_]+)$} [lindex $conditions 0] -> name]} {
+        set values [lmap condition $conditions {condition_value $condition}]
+        lappend notes "The bench was run at $name = [join_words $values]."
     }
     set sampled {}
     foreach row [dict get $rows $bench] {
@@ -259,7 +392,9 @@ foreach bench $benches {
     }
     if {[llength $sampled] > 0} {
         set count [dict get $sample_counts $bench]
-        if {$count > 0} {
+        if {$count > 0 && $level_count > 1} {
+            lappend notes "The [join_words $sampled] [expr {[llength $sampled] > 1 ? {rows take} : {row takes}}] the worst of $count mismatch samples at each of the $level_count levels, [expr {$count * $level_count}] runs at each corner."
+        } elseif {$count > 0} {
             lappend notes "The [join_words $sampled] [expr {[llength $sampled] > 1 ? {rows take} : {row takes}}] the worst of $count mismatch samples."
         } else {
             lappend notes "Only the nominal sample was run, so [join_words $sampled] [expr {[llength $sampled] > 1 ? {are} : {is}}] judged on it alone."
@@ -295,6 +430,50 @@ foreach bench $benches {
         lappend lines $line
     }
     lappend lines ""
+
+    # Spread of the rows given a spread option
+    foreach row [dict get $rows $bench] {
+        set row_name [dict get $row name]
+        if {![dict exists $spreads $row_name]} {
+            continue
+        }
+        set bounds [dict get $spreads $row_name]
+        set unit [expr {[dict exists $row unit] && [dict get $row unit] ne "" ? " [dict get $row unit]" : ""}]
+        set count [dict get $sample_counts $bench]
+        set whole [expr {$count > 0 ? "the $count samples" : "the nominal sample"}]
+        set levels [expr {$level_count > 1 ? "$level_count levels" : "one level"}]
+        lappend lines "The next table gives the highest and lowest $row_name value at each corner over $whole at $levels, and how many samples have a reading outside each band." ""
+        set heading_unit [expr {$unit eq "" ? "" : " ([string trim $unit])"}]
+        set header "| Corner | Highest$heading_unit | Lowest$heading_unit |"
+        set rule "|---|---|---|"
+        foreach bound $bounds {
+            append header " Samples outside ±$bound$unit |"
+            append rule "---|"
+        }
+        lappend lines $header $rule
+        foreach corner $corners {
+            set corner_name [dict get $corner name]
+            set values {}
+            set outside [dict create]
+            foreach reading [dict get $readings $bench $corner_name $row_name] {
+                lassign $reading sample value
+                lappend values $value
+                foreach bound $bounds {
+                    if {abs($value) > $bound} {
+                        dict set outside $bound $sample 1
+                    }
+                }
+            }
+            set values [lsort -real $values]
+            set line "| $corner_name | [number_text [lindex $values end]] | [number_text [lindex $values 0]] |"
+            foreach bound $bounds {
+                set number [expr {[dict exists $outside $bound] ? [dict size [dict get $outside $bound]] : 0}]
+                append line " $number |"
+            }
+            lappend lines $line
+        }
+        lappend lines ""
+    }
 }
 
 # Tell the misses in words

@@ -15,8 +15,9 @@ T {MN1, same finger as MN2
 3.4 mA at gm/Id near 12 sets Rin with MP1 and RF} 780 -70 0 0 0.2 0.2 {}
 T {CX, six units, 6.3 pF in all
 holds XN near 0.86 of X} 270 -150 0 0 0.2 0.2 {}
-T {about 19 kohm
-2 MHz corner with CX, little noise on XN} 60 100 0 0 0.2 0.2 {}
+T {about 10 kohm. The inverter multiplies CX about
+four times at DC, so XN settles within 1.5 us of a tone.
+20 kohm took 3 us, for 0.02 dB less noise} 60 100 0 0 0.2 0.2 {}
 N 40 -200 160 -200 {lab=X}
 N 160 -200 260 -200 {lab=X}
 N 260 -200 480 -200 {lab=X}
@@ -48,7 +49,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M1 W=4 L=0.35 nf=1 mult=28
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -40 0 0 {name=M2 W=2.5 L=0.15 nf=1 mult=56 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 660 -250 0 0 {name=R1 W=5.73 L=5.7 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -120 0 0 {name=C[1..6] model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 240 20 2 1 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 20 2 1 {name=R2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 610 -250 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 -260 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 550 -200 0 1 {name=l3 sig_type=std_logic lab=VDD}
