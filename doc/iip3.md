@@ -22,9 +22,9 @@ Each level settles for 100 ns and is then read over 1 us, which is two beat peri
 
 | Corner | IIP3 (dBm) | Lower, upper product (dBm) | Single levels (dBm) | IM3 slope | Fundamental slope | Gain (dB) | Levels used (dBm) | Core | Run folder |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.47 | 0.48, 0.47 | 0.22 to 0.59 | 3.05 | 0.998 | 17.69 | -39.0 to -27.0 (5) | extracted | `build/iip3/sim/spec/twotone/tt` |
-| ss_hot | -1.69 | -1.68, -1.69 | -1.90 to -1.56 | 3.07 | 0.997 | 18.35 | -39.0 to -30.0 (4) | extracted | `build/iip3/sim/spec/twotone/ss_hot` |
-| ff_hot | -0.20 | -0.20, -0.20 | -0.37 to -0.10 | 3.06 | 0.998 | 16.18 | -39.0 to -30.0 (4) | extracted | `build/iip3/sim/spec/twotone/ff_hot` |
+| tt | 0.42 | 0.42, 0.46 | 0.15 to 0.65 | 3.07 | 0.998 | 17.63 | -39.0 to -27.0 (5) | extracted | `build/iip3/sim/spec/twotone/tt` |
+| ss_hot | -1.69 | -1.69, -1.65 | -1.95 to -1.44 | 3.11 | 0.997 | 18.29 | -39.0 to -30.0 (4) | extracted | `build/iip3/sim/spec/twotone/ss_hot` |
+| ff_hot | -0.32 | -0.32, -0.27 | -0.60 to -0.14 | 3.03 | 0.997 | 16.10 | -39.0 to -27.0 (5) | extracted | `build/iip3/sim/spec/twotone/ff_hot` |
 
 Single levels gives the range of Pin + (Pfund - Pim3) / 2 over the levels used, for the product that sets the IIP3. It falls as the level rises wherever the IM3 slope is above 3.
 
@@ -40,11 +40,11 @@ The real-number model (`model/carrune.sv`) holds y = a1 x + a3 x^3 on the availa
 
 | Corner | Transistors, two-tone (dBm) | Model (dBm) | Model less transistors (dB) | Cubic fitted over (dBm) |
 |---|---|---|---|---|
-| tt | 0.47 | 2.30 | +1.84 | -40 to -20 |
-| ss_hot | -1.69 | -0.56 | +1.13 | -40 to -20 |
-| ff_hot | -0.20 | 0.32 | +0.53 | -40 to -20 |
+| tt | 0.42 | 2.29 | +1.86 | -40 to -20 |
+| ss_hot | -1.69 | -0.64 | +1.06 | -40 to -20 |
+| ff_hot | -0.32 | 0.48 | +0.80 | -40 to -20 |
 
-The model reads +0.5 to +1.8 dB against the transistors. The model's a3 comes from the compression of one 1 GHz tone, read 35 to 40 ns after each level starts from the operating point, so the fit sees only the part of the nonlinearity that acts within a few RF periods. In the two-tone test the envelope beats at 2 MHz, and the bias of XN and VBN, which settles with a time constant near 1.2 us, partly follows the rectified envelope. That moves the gain at the beat rate and adds to the IM3 products, which a memoryless cubic cannot hold. This cause was not isolated by a run of its own. The iip3 row judges the model at all five corners in `signoff run`, and the datasheet lists them.
+The model reads +0.8 to +1.9 dB against the transistors. The model's a3 comes from the compression of one 1 GHz tone, read 35 to 40 ns after each level starts from the operating point, so the fit sees only the part of the nonlinearity that acts within a few RF periods. In the two-tone test the envelope beats at 2 MHz, and the bias of XN and VBN, which settles with a time constant near 1.2 us, partly follows the rectified envelope. That moves the gain at the beat rate and adds to the IM3 products, which a memoryless cubic cannot hold. This cause was not isolated by a run of its own. The iip3 row judges the model at all five corners in `signoff run`, and the datasheet lists them.
 
 ## Numerical settings
 
