@@ -127,26 +127,26 @@ plots: layout
 DATASHEET_LABEL ?= the last signoff run of this checkout (build/signoff)
 .PHONY: datasheet
 datasheet:
-	tclsh scripts/results_table.tcl doc/datasheet.md "$(DATASHEET_LABEL)" \
+	python3 scripts/results_table.py doc/datasheet.md "$(DATASHEET_LABEL)" \
 	  carrune=$(PLOT_RUN) lna_core=build/signoff/lna_core
 
 # Crossing corners
 # The crossings stay out of CI, so their configuration sits in benches/ and not in
 # signoff/. signoff sim exits 1 whenever a row misses, so each run only logs its
-# status and the table script judges what the runs printed. The detector runs are
-# by far the longest, so they are started first to keep the parallel jobs busy.
+# status, and the page takes every verdict from the row lines that signoff printed.
+# The detector runs are by far the longest, so they are started first to keep the
+# parallel jobs busy.
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSING_BENCHES := tone ac noise p1db detector stability startup testmode
 CROSSING_FIRST := detector
 CROSSING_DETECTOR := --samples 20 --at pin_dbm=-30,-26,-22
-CROSSING_SPREAD := --spread detector_gain=0.8,1.0
 CROSSING_JOBS := 6
 
 .PHONY: crossings
 crossings: netlists layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
-	@corners="$$(tclsh scripts/crossings.tcl corners $(CROSSINGS_CONFIG))" || exit 1; \
+	@corners="$$(python3 scripts/crossings.py corners $(CROSSINGS_CONFIG))" || exit 1; \
 	for bench in $(CROSSING_FIRST) $(filter-out $(CROSSING_FIRST),$(CROSSING_BENCHES)); do \
 	  for corner in $$corners; do echo "$$bench $$corner"; done; \
 	done | xargs -P $(CROSSING_JOBS) -L 1 sh -c ' \
@@ -155,8 +155,8 @@ crossings: netlists layout
 	  signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 -j 1 $$extra --out build/crossings/$${0}_$$1 \
 	    >build/crossings/$${0}_$$1.log 2>&1; \
 	  echo "crossings: $$0 at $$1 finished, status $$?"'
-	tclsh scripts/crossings.tcl table $(CROSSINGS_CONFIG) build/crossings doc/crossings.md \
-	  $(CROSSING_SPREAD) $(CROSSING_BENCHES)
+	python3 scripts/crossings.py table $(CROSSINGS_CONFIG) build/crossings doc/crossings.md \
+	  $(CROSSING_BENCHES)
 
 # Two-tone IIP3 of the extracted core, beside the model's
 # No row reads the twotone bench, so signoff run leaves it out. The page is

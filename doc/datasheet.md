@@ -116,7 +116,7 @@ At -20 dBm MF never cuts off. Its least current over the tone is 1.68 mA of a 3.
 
 The table gives every row of the specification at each of its corners, as the least and greatest value over the mismatch samples and input levels that the row runs. An empty cell is a corner that the row does not run. The table is written into this page by `scripts/results_table.tcl` from the run's `values.csv` (`make datasheet` after a `signoff run`), so its figures are the run's own. Rows marked extracted core run the whole circuit with the core from its extracted layout and the other blocks from their schematics.
 
-<!-- results table, written by scripts/results_table.tcl -->
+<!-- results table, written by scripts/results_table.py -->
 
 Run: the CI run of a clean clone of commit 83b2c16 (build/signoff/carrune and build/signoff/lna_core).
 
