@@ -39,10 +39,10 @@ set xn_strap_w 0.7
 set x_riser_w 1.0
 set bar_w     1.2
 
-# Rails and straps at the kit's current-density limits
-# The technology LEF gives 2.8 mA/um for metal1 and metal2, 6.8 mA/um for metal3
-# and metal4, and 0.29 and 0.48 mA per via1 and via2 cut at 90 C. Rails and
-# supply straps are sized for 15 mA, the ceiling of the fast corners.
+# Rails and straps
+# The metal2 rails carry metal3 bars, and metal4 where no signal metal is near, to
+# bring the rails' current density towards the PDK maintainers' estimated limits
+# (0.65 mA/um on metal2, 1.5 mA/um on metal3 and metal4).
 set rail_w    6.0
 set supply_strap_w 1.0
 
@@ -879,6 +879,101 @@ foreach {half join side} [list $mp1a [list $x_join0 $x_join1] left $mp1b [list $
     via via2 [expr {[lindex $join 0] + 0.1}] [expr {$yb - 0.14}] [expr {[lindex $join 1] - 0.1}] [expr {$yb + 0.14}]
 }
 puts "layout: CX at y [format %.2f $y_cx], [llength $xn_straps] XN straps"
+
+# Supply bars over the rails
+# Metal3 and metal4 have about a third of metal2's sheet resistance, so bars on them
+# take most of the rail current. A bar stops short of every signal strap that crosses
+# its rail, and keeps bar_gap from X and Y metal, to avoid adding capacitance to them.
+set bar_gap 1.3
+
+# Cut keep-out spans from a span and return the pieces longer than 2 um
+proc open_spans {x0 x1 keep_out} {
+    set spans [list [list $x0 $x1]]
+    foreach cut $keep_out {
+        lassign $cut a b
+        set left {}
+        foreach span $spans {
+            lassign $span s0 s1
+            if {$a > $s0} {
+                lappend left [list $s0 [expr {min($s1, $a)}]]
+            }
+            if {$b < $s1} {
+                lappend left [list [expr {max($s0, $b)}] $s1]
+            }
+        }
+        set spans $left
+    }
+    set long {}
+    foreach span $spans {
+        if {[lindex $span 1] - [lindex $span 0] > 2.0} {
+            lappend long $span
+        }
+    }
+    return $long
+}
+
+# List the keep-out spans about straps of one width
+proc keep_out {xs width} {
+    global bar_gap
+    return [lmap x $xs {list [expr {$x - $width / 2.0 - $bar_gap}] [expr {$x + $width / 2.0 + $bar_gap}]}]
+}
+
+# Paint a metal3 bar on a rail with a full via2 array, and a metal4 bar on it if asked
+# The via2 array stops 0.5 um short of the bar's ends, so that it either merges with a
+# strap's own array or clears it by the cut spacing.
+proc supply_bar {x0 y0 x1 y1 {upper 1}} {
+    via via2 [expr {$x0 + 0.5}] [expr {$y0 + 0.1}] [expr {$x1 - 0.5}] [expr {$y1 - 0.1}]
+    rect m3 $x0 $y0 $x1 $y1
+    if {$upper} {
+        via via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+        rect m4 $x0 $y0 $x1 $y1
+    }
+}
+
+# Join the VSS straps between XN straps, and carry the last group on to the port
+# A bar ends at the outer edge of the straps beside an XN strap, no nearer to it than
+# they are. VSS gets no metal4, because metal4 there added 0.7 fF to X and 0.9 fF to
+# XN in extraction and cost S11 at ff_hot.
+set groups {}
+set group {}
+foreach xs [lsort -real $vss_straps] {
+    foreach xn $xn_straps {
+        if {[llength $group] && $xn > [lindex $group end] && $xn < $xs} {
+            lappend groups $group
+            set group {}
+        }
+    }
+    lappend group $xs
+}
+lappend groups $group
+set vss_bars 0
+foreach group $groups {
+    set a [expr {[lindex $group 0] - $supply_strap_w / 2.0}]
+    set b [expr {[lindex $group end] + $supply_strap_w / 2.0}]
+    if {$group eq [lindex $groups end]} {
+        set b [expr {$core_x1 - 0.3 - $x_riser_w - $bar_gap}]
+    }
+    if {$b - $a > $supply_strap_w + 0.01} {
+        supply_bar $a [expr {$rail_n0 + 1.5}] $b [expr {$rail_n1 - 0.1}] 0
+        incr vss_bars
+    }
+}
+
+# Bars on the VDD rail above and below the Y link, and a full stack past its end
+set vdd_signal [concat [keep_out [list $x_ipb $x_vbp $x_yf] 0.6] [keep_out $cf_y_strap 1.0]]
+set vdd_x0 [expr {[tcl::mathfunc::min {*}$vdd_straps] - 0.4}]
+set vdd_x1 [expr {$link_x1 + $bar_gap}]
+set vdd_bars 1
+foreach span [open_spans $vdd_x0 $vdd_x1 $vdd_signal] {
+    supply_bar [lindex $span 0] [expr {$y_link1 + $bar_gap}] [lindex $span 1] [expr {$rail_p1 - 0.1}] 0
+    incr vdd_bars
+}
+foreach span [open_spans $vdd_x0 $vdd_x1 [concat $vdd_signal [keep_out $y_straps $strap_w]]] {
+    supply_bar [lindex $span 0] [expr {$rail_p0 + 0.1}] [lindex $span 1] [expr {$y_link0 - $bar_gap}] 0
+    incr vdd_bars
+}
+supply_bar $vdd_x1 [expr {$rail_p0 + 0.1}] [expr {$core_x1 - 0.3}] [expr {$rail_p1 - 0.1}]
+puts "layout: $vss_bars VSS bars, $vdd_bars VDD bars"
 
 # Label the ports in order
 label_port VDD m2 [expr {$core_x1 - 3.0}] $rail_p0 [expr {$core_x1 - 1.0}] $rail_p1 1
