@@ -707,11 +707,23 @@ foreach xs [strap_sites [expr {$a + 1.0}] $b 3.0 0.8 [clear_of $n2_straps]] {
     vdd_strap $xs 0.8 [dict get $mpb lo]
     lappend vdd_straps $xs
 }
+
+# Land MF's drain on a strap midway between each pair of RFOUT straps, so that its
+# 4.4 mA at ff_hot spreads over enough via2 cuts on the two-row drain bus.
 lassign [strap_span $mf up] a b
-foreach xs [strap_sites [expr {$a + 1.0}] $b 3.0 0.8 [clear_of $rfout_straps]] {
-    vdd_strap $xs 0.8 [dict get $mf up]
+set mf_sites {}
+foreach xr $rfout_straps {
+    foreach xs [list [expr {$xr - $strap_pitch / 2.0}] [expr {$xr + $strap_pitch / 2.0}]] {
+        if {$xs - 0.55 >= $a && $xs + 0.55 <= $b && $xs ni $mf_sites} {
+            lappend mf_sites $xs
+        }
+    }
+}
+foreach xs $mf_sites {
+    vdd_strap $xs 1.1 [dict get $mf up]
     lappend vdd_straps $xs
 }
+puts "layout: [llength $mf_sites] MF drain straps"
 vdd_strap [stripe $mpr 0] 0.6 [dict get $mpr lo]
 
 # Tie the deep n-well ring to the VDD rail at one point
