@@ -146,6 +146,8 @@ CROSSING_JOBS := 6
 crossings: netlists layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
+	@{ git rev-parse --short HEAD | tr -d '\n'; \
+	  git diff --quiet HEAD -- || printf ' with uncommitted changes'; echo; } >build/crossings/commit.txt
 	@corners="$$(python3 scripts/crossings.py corners $(CROSSINGS_CONFIG))" || exit 1; \
 	for bench in $(CROSSING_FIRST) $(filter-out $(CROSSING_FIRST),$(CROSSING_BENCHES)); do \
 	  for corner in $$corners; do echo "$$bench $$corner"; done; \

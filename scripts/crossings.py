@@ -2,7 +2,6 @@
 # Carrune crossing-corner page
 
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -131,15 +130,15 @@ def count_runs(folder):
     return sum(1 for entry in folder.iterdir() if entry.is_dir())
 
 
-def commit_text():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        fail(f"cannot read the commit: {error}")
-    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+# Read the commit that the runs were made from, as make crossings recorded it
+def commit_text(runs_path):
+    path = runs_path / "commit.txt"
+    if not path.exists():
+        fail(f"no record of the commit that the runs were made from ({path})")
+    text = path.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}( with uncommitted changes)?", text):
+        fail(f"cannot read the commit in {path}: \"{text}\"")
+    return "commit " + text
 
 
 # Parse arguments
@@ -207,7 +206,7 @@ lines += [
     f"below is signoff's own, so the page is not a sign-off, and you rerun it with `make crossings`.",
     "",
     f"This page was written from {run_count} runs of `signoff sim` ({simulation_count} simulations) on "
-    f"{commit_text()}, left in `{runs_path}/` as one folder `BENCH_CORNER/` for each bench and corner "
+    f"{commit_text(runs_path)}, left in `{runs_path}/` as one folder `BENCH_CORNER/` for each bench and corner "
     f"with signoff's output beside it in `BENCH_CORNER.log`. The core is simulated from its extracted "
     f"netlist and the other cells from their schematics.",
     ""]
