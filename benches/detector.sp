@@ -51,24 +51,26 @@ let supply = v(k_vdd)[length(v(k_vdd)) - 1]
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vtest_en[pwl] = [ 0 $&supply 1 $&supply ]
 
-* Read the tone after a 1.5 us dwell, averaged over its last 100 periods
+* Read the tone after a 1.0 us dwell, averaged over its last 100 periods
 * The detectors follow within 0.3 us, and the tone moves the input stage's bias
 * with a time constant of about 0.3 us (XN behind RBN, whose CX the inverter
-* multiplies). At 1.5 us the figure is within 0.007 dB of its value at 6 us at
-* tt, ss_cold, ss_hot and the high-RC crossing at -30 dBm. The 20 ps step reads
-* the input detector's shift high, by 0.17 dB of the figure at -30 dBm and about
-* 0.015 dB at -22 dBm at tt, measured against steps down to 2.5 ps. A finer step
-* costs 2.5 times the run time per halving.
+* multiplies), so the figure still creeps down after the detectors have settled.
+* At 1.0 us it reads high by 0.011 and 0.015 dB at -30 dBm and by 0.005 and
+* 0.009 dB at -22 dBm, at tt and ss_cold, against its value at 2 to 3 us; a
+* 1.5 us dwell reads within 0.003 dB for half as much time again. The 20 ps step
+* reads the input detector's shift high, by 0.16 dB of the figure at -30 dBm
+* and about 0.015 dB at -22 dBm at tt, measured against steps down to 2.5 ps. A
+* finer step costs 2.5 times the run time per halving.
 let amplitude = 2 * sqrt(0.1 * 10^(pin / 10))
 alter @vsrc[sin] = [ 0 $&amplitude 1e9 0 ]
-tran 20p 1.5u
-meas tran in_tone avg v(atest_a) from=1.4u to=1.5u
-meas tran out_tone avg v(atest_b) from=1.4u to=1.5u
+tran 20p 1.0u
+meas tran in_tone avg v(atest_a) from=0.9u to=1.0u
+meas tran out_tone avg v(atest_b) from=0.9u to=1.0u
 let phase = 2 * pi * 1e9 * time
 let in_phase = v(rfout) * cos(phase)
 let quadrature = v(rfout) * sin(phase)
-meas tran out_i integ in_phase from=1.49u to=1.5u
-meas tran out_q integ quadrature from=1.49u to=1.5u
+meas tran out_i integ in_phase from=0.99u to=1.0u
+meas tran out_q integ quadrature from=0.99u to=1.0u
 let vav = sqrt(0.1 * 10^(tran1.pin / 10))
 let tone_gain = 20 * log10(2 / 10n * sqrt(out_i^2 + out_q^2) / vav)
 
