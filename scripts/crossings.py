@@ -207,8 +207,8 @@ lines += [
     "",
     f"This page was written from {run_count} runs of `signoff sim` ({simulation_count} simulations) on "
     f"{commit_text(runs_path)}, left in `{runs_path}/` as one folder `BENCH_CORNER/` for each bench and corner "
-    f"with signoff's output beside it in `BENCH_CORNER.log`. The core is simulated from its extracted "
-    f"netlist and the other cells from their schematics.",
+    f"with signoff's output beside it in `BENCH_CORNER.log`. The core and the detector pair are simulated "
+    f"from their extracted netlists and the other cells from their schematics.",
     ""]
 if typical_rows:
     lines += [
