@@ -57,11 +57,14 @@ alter @vtest_en[pwl] = [ 0 $&supply 1 $&supply ]
 * multiplies), so the figure still creeps down after the detectors have settled.
 * At 1.0 us it reads high by 0.011 and 0.015 dB at -30 dBm and by 0.005 and
 * 0.009 dB at -22 dBm, at tt and ss_cold, against its value at 2 to 3 us; a
-* 1.5 us dwell reads within 0.003 dB for half as much time again. The 20 ps step
-* reads the input detector's shift high, so the figure reads low against a
-* 2.5 ps step: by 0.16 dB at -30 dBm and 0.05 dB at -22 dBm at tt, and by
-* 0.09 dB at -30 dBm at ss_cold (1.5 us dwell). A step of 10 ps halves that
-* error and doubles the run time.
+* 1.5 us dwell reads within 0.003 dB for half as much time again. The figure
+* reads low against a 2.5 ps step, by 0.16 dB at -30 dBm and 0.05 dB at -22 dBm
+* at tt and by 0.09 dB at -30 dBm at ss_cold (1.5 us dwell). The cause is the
+* default reltol of 1e-3, not the step: the shifts are a fraction of a
+* millivolt on nodes near 0.64 V, where each Newton solution may stop 0.6 mV
+* short. With reltol at 1e-5 and vntol at 1 nV the shifts agree to four digits
+* between 20 and 40 ps, and the figure reads 0.19 dB above this deck's at tt
+* and -30 dBm (doc/notes/detector-bench-tolerance.md).
 let amplitude = 2 * sqrt(0.1 * 10^(pin / 10))
 alter @vsrc[sin] = [ 0 $&amplitude 1e9 0 ]
 tran 20p 1.0u

@@ -1,0 +1,18 @@
+# Detector bench: Newton tolerance, not the time step, sets its error
+
+**Failure.** The detector bench reads shifts of 0.2 to 1.5 mV on the ATEST nodes, which sit near 0.64 V. Its figure moved with the time step in a way that a time-step error does not explain: at tt and -30 dBm, with a 1.5 us dwell and ngspice's default tolerances, the detector-derived gain read 17.820 dB at 40 ps, 17.891 dB at 20 ps, 17.985 dB at 10 ps and 18.054 dB at 2.5 ps, and the input detector's shift went 0.2314, 0.2323, 0.2282 and 0.2241 mV, not monotonic in the step. At ss_cold the 20 ps figure read 0.09 dB below the 2.5 ps one, and at tt and -22 dBm 0.05 dB below.
+
+**Cause.** The default reltol of 1e-3 lets each Newton solution stop up to about 0.6 mV from the solution on a 0.64 V node, which is more than the shift being read. Over a tone the stopping errors do not average out, and they depend on the sequence of steps. With reltol at 1e-5 and vntol at 1 nV (single runs of the detector deck with the options changed, tt, -30 dBm):
+
+| Step | Dwell | Input shift (mV) | Output shift (mV) | Detector-derived gain (dB) | Tone gain less .ac gain (dB) |
+|---|---|---|---|---|---|
+| 20 ps | 1.5 us | 0.2225 | 0.1852 | 18.078 | -0.006 |
+| 40 ps | 1.5 us | 0.2225 | 0.1852 | 18.078 | -0.015 |
+| 10 ps | 1.0 us | 0.2230 | 0.1853 | 18.071 | -0.004 |
+| 40 ps | 1.0 us | 0.2225 | 0.1852 | 18.078 | -0.015 |
+| 50 ps | 1.0 us | 0.2228 | 0.1853 | 18.075 | -0.015 |
+| 60 ps | 1.0 us | 0.2231 | 0.1851 | 18.064 | -0.034 |
+
+The detector figure is then within 0.01 dB from 10 to 50 ps, and reltol at 1e-4 gives 18.068 dB at 40 ps. A Newton step costs about three iterations instead of two, and the 40 ps tone took 39 s where the default deck's 20 ps tone took 52 s (1.5 us dwell, one ngspice thread, the same machine). At -22 dBm the tight-tolerance figure at 1.0 us is 18.040 dB at 20 ps and 18.035 dB at 40 ps, against 17.970 dB for the default deck at 20 ps and 1.5 us.
+
+**What stands.** The bench in CI keeps the default tolerances and the 20 ps step. Its figure is 0.05 to 0.19 dB below the tight-tolerance one, by an amount that depends on level and corner. Cmatch (+0.38 dB) was centred on the default deck, so the tester's error as the bench prints it carries that bias. Moving the bench to the tight tolerances at 40 ps would make it more accurate and about a quarter faster, but it moves every detector figure, so Cmatch has to be restated from the five corners and the crossings (`make crossings`, about two hours here) rerun with it. That change is not made yet, and it is listed in `signoff/pending`.
