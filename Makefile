@@ -134,13 +134,13 @@ datasheet:
 # The crossings stay out of CI, so their configuration sits in benches/ and not in
 # signoff/. signoff sim exits 1 whenever a row misses, so each run only logs its
 # status, and the page takes every verdict from the row lines that signoff printed.
-# The detector runs are by far the longest, so they are started first to keep the
-# parallel jobs busy.
+# The detector runs are by far the longest, so they are started first, one job for
+# each of the twelve corners, and the shorter benches fill the jobs as they end.
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSING_BENCHES := tone ac noise p1db detector stability startup testmode
 CROSSING_FIRST := detector
 CROSSING_DETECTOR := --samples 20 --at pin_dbm=-30,-26,-22
-CROSSING_JOBS := 6
+CROSSING_JOBS := 12
 
 .PHONY: crossings
 crossings: netlists layout

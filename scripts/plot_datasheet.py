@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet plots"""
+import json
 import os
+import re
 import sys
 
 import matplotlib
@@ -13,6 +15,7 @@ AC = RUN + "/spec/ac/{corner}/ac_sweep.txt"
 P1DB = RUN + "/spec/p1db/{corner}/p1db_sweep.txt"
 NOISE = RUN + "/spec/noise/{corner}/noise_sweep.txt"
 VALUES = RUN + "/spec/values.csv"
+REPORT = RUN + "/report.json"
 
 
 def columns(path):
@@ -27,9 +30,23 @@ def sweep(path):
 
 # Check that every run is there
 missing = [path.format(corner=c) for path in (AC, P1DB, NOISE) for c in CORNERS if not os.path.isfile(path.format(corner=c))]
-missing += [VALUES] if not os.path.isfile(VALUES) else []
+missing += [path for path in (VALUES, REPORT) if not os.path.isfile(path)]
 if missing:
     sys.exit("plot_datasheet: missing " + ", ".join(missing) + "; run signoff run signoff/carrune.toml first")
+
+
+# The bounds that signoff printed for a row, as drawn on the plots
+def bounds(row):
+    items = json.load(open(REPORT))["checks"]["spec"]["items"]
+    for item in items:
+        if item["name"] == row:
+            limit = re.search(r"\(([^)]*)\)", item["text"])
+            found = re.findall(r"at (least|most) ([-+0-9.eE]+)", limit[1]) if limit else []
+            if not found:
+                sys.exit(f"plot_datasheet: cannot read the limit of {row} in {REPORT}")
+            return [float(value) for _, value in found]
+    sys.exit(f"plot_datasheet: no row {row} in {REPORT}")
+
 
 # Gain and input match
 figure, (gain_axis, s11_axis) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
@@ -37,15 +54,17 @@ for corner in CORNERS:
     data = columns(AC.format(corner=corner))
     gain_axis.plot([f / 1e9 for f in data[0]], data[1], label=corner)
     s11_axis.plot([f / 1e9 for f in data[2]], data[3], label=corner)
-gain_axis.axhline(10, color="grey", linestyle="--", linewidth=0.8)
-s11_axis.axhline(-8, color="grey", linestyle="--", linewidth=0.8)
+for value in bounds("gain"):
+    gain_axis.axhline(value, color="grey", linestyle="--", linewidth=0.8)
+for value in bounds("s11"):
+    s11_axis.axhline(value, color="grey", linestyle="--", linewidth=0.8)
 gain_axis.set_ylabel("Gain (dB)")
 s11_axis.set_ylabel("S11 (dB)")
 s11_axis.set_xlabel("Frequency (GHz)")
 gain_axis.legend(fontsize=8)
 gain_axis.grid(True, linewidth=0.3)
 s11_axis.grid(True, linewidth=0.3)
-figure.suptitle("Carrune gain and S11, extracted core, ac bench of signoff run", fontsize=10)
+figure.suptitle("Carrune gain and S11, extracted core and detector pair, ac bench of signoff run", fontsize=10)
 figure.tight_layout()
 figure.savefig("doc/plots/gain_s11.png", dpi=90)
 print("wrote doc/plots/gain_s11.png")
@@ -59,7 +78,7 @@ axis.set_xlabel("Available input power (dBm)")
 axis.set_ylabel("Gain at 1 GHz (dB)")
 axis.grid(True, linewidth=0.3)
 axis.legend(fontsize=8)
-axis.set_title("Carrune compression, extracted core, p1db bench of signoff run", fontsize=10)
+axis.set_title("Carrune compression, extracted core and detector pair, p1db bench of signoff run", fontsize=10)
 figure.tight_layout()
 figure.savefig("doc/plots/compression.png", dpi=90)
 print("wrote doc/plots/compression.png")
@@ -69,12 +88,13 @@ figure, axis = plt.subplots(figsize=(6, 3.5))
 for corner in CORNERS:
     data = columns(NOISE.format(corner=corner))
     axis.plot([f / 1e9 for f in data[0]], data[1], label=corner)
-axis.plot([1.0], [4.0], marker="v", color="grey", linestyle="none", label="limit, 1 GHz only")
+axis.plot([1.0] * len(bounds("noise_figure")), bounds("noise_figure"), marker="v", color="grey",
+          linestyle="none", label="limit, 1 GHz only")
 axis.set_xlabel("Frequency (GHz)")
 axis.set_ylabel("Noise figure, 290 K source (dB)")
 axis.grid(True, linewidth=0.3)
 axis.legend(fontsize=8)
-axis.set_title("Carrune noise figure, extracted core, noise bench of signoff run", fontsize=10)
+axis.set_title("Carrune noise figure, extracted core and detector pair, noise bench of signoff run", fontsize=10)
 figure.tight_layout()
 figure.savefig("doc/plots/noise_figure.png", dpi=90)
 print("wrote doc/plots/noise_figure.png")
@@ -97,8 +117,8 @@ for index, corner in enumerate(CORNERS):
     offset = (index - 2) * 0.15
     axis.plot([p + offset for p, _ in points], [e for _, e in points], linestyle="none",
               marker="o", markersize=3, label=corner)
-axis.axhline(1, color="grey", linestyle="--", linewidth=0.8)
-axis.axhline(-1, color="grey", linestyle="--", linewidth=0.8)
+for value in bounds("detector_gain"):
+    axis.axhline(value, color="grey", linestyle="--", linewidth=0.8)
 axis.set_xlabel("Available input power (dBm), corners set apart by 0.15 dB")
 axis.set_ylabel("Detector gain less .ac gain (dB)")
 axis.set_ylim(-1.2, 1.2)

@@ -14,13 +14,13 @@ BEGIN = "<!-- results table, written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 
 # Netlist behind each bench's figures
+EXTRACTED = "extracted core and detector pair"
 SOURCES = {
-    "tone": "extracted core", "ac": "extracted core", "noise": "extracted core",
-    "p1db": "extracted core", "detector": "extracted core", "stability": "extracted core",
-    "startup": "extracted core", "power": "extracted core", "testmode": "extracted core",
-    "noise_pad": "extracted core", "routes": "extracted core",
-    "core": "extracted core, RC", "det_taps": "extracted detector pair",
-    "model": "model, fitted on the extracted core", "logic": "RTL and mapped netlist",
+    "tone": EXTRACTED, "ac": EXTRACTED, "noise": EXTRACTED, "p1db": EXTRACTED,
+    "detector": EXTRACTED, "stability": EXTRACTED, "startup": EXTRACTED, "power": EXTRACTED,
+    "testmode": EXTRACTED, "noise_pad": EXTRACTED, "routes": EXTRACTED,
+    "core": "extracted core, RC", "det_taps": "extracted detector pair, RC",
+    "model": "model, fitted on the " + EXTRACTED, "logic": "RTL and mapped netlist",
     "flow": "routed layout",
 }
 
@@ -67,6 +67,12 @@ def read_run(config, folder):
     if "spec" not in report.get("checks", {}):
         fail(f"{folder / 'report.json'} has no spec check")
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    # A stretch row gates nothing, so signoff reports it as a note with its verdict
+    for note in report["checks"]["spec"].get("notes", []):
+        stretch = re.match(r"^stretch row (\w+), (met|missed)[^:]*: (.*)$", note)
+        if stretch:
+            items[stretch[1]] = {"name": stretch[1], "status": f"{stretch[2]} (stretch)",
+                                 "text": stretch[3]}
 
     values = {}
     try:
