@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Findings R1 to R9 come from that round and the plan was changed for each. Cases C1 to C4 come from a second reading of the plan. Findings F1 to F5 come from the review of the first circuit as built, and P1 to P5 from the review of the plan for the drawn core. Every run named below exists as printed figures in the named bench of ``signoff/carrune.toml`` or ``signoff/lna_core.toml``. Unless a row says otherwise, the figures come from ``signoff run signoff/carrune.toml`` with the core extracted from its layout and the other blocks as schematics. Device-level figures come from ``signoff sim signoff/carrune.toml devices --schematic``, because the extracted core's devices cannot be probed by name.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Findings R1 to R9 come from that round and the plan was changed for each. Cases C1 to C4 come from a second reading of the plan. Findings F1 to F5 come from the review of the first circuit as built, P1 to P5 from the review of the plan for the drawn core, G1 to G7 from the review of the drawn core, the model and the logic (G8 to G16 are not addressed yet and are left out of this table), and H1 to H5 from the review of the rails, the bias references and the drawn detector pair. Every run named below exists as printed figures in the named bench of ``signoff/carrune.toml`` or ``signoff/lna_core.toml``. Unless a row says otherwise, the figures come from ``signoff run signoff/carrune.toml`` with the core extracted from its layout and the other blocks as schematics. Device-level figures come from ``signoff sim signoff/carrune.toml devices --schematic``, because the extracted core's devices cannot be probed by name.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - P2
      - The core's only netlist held ideal capacitors and a diode as layout estimates, which LVS refuses.
      - major
-     - ``spice/lna_core.spice`` holds only the drawn cells. The wire, bottom-plate and deep n-well estimates were dropped, because the extracted layout supplies them (the p-well to deep n-well junction as 36 fF from RFOUT to VDD).
+     - ``spice/lna_core.spice`` holds only the drawn cells. The wire, bottom-plate and deep n-well estimates were dropped, because the extracted layout supplies them (the p-well to deep n-well junction, see G7).
      - ``signoff run signoff/lna_core.toml`` (lvs, pex).
    * - P3
      - A circuit fault cannot fail ``model_gain``, and a schematic patch no longer reaches an extracted block.
@@ -127,3 +127,63 @@ The plan was reviewed before design work by readers who had only the requirement
      - major
      - The patch was recut against the drawn ``bias_beta.sch`` and checked with ``signoff run signoff/carrune.toml --only faults``.
      - Planted fault ``startup_pullup_gate``, caught by ``chain_typical``.
+   * - G1
+     - The core's 8 to 9 mA reached its VDD and VSS ports through 0.23 um of guard-ring metal1 and a few via cuts. On signoff's RC extraction at tt, VSS inside the core rose by 40 mV, the core's current fell from 9.08 to 5.79 mA, the gain from 17.80 to 15.33 dB and RFOUT rose to 0.790 V. The C-only extraction could not show it.
+     - blocker
+     - VDD and VSS are 6 um metal2 rails with the ports on them. Each source bus reaches its rail on its own metal3 strap with via2 arrays, and each guard ring is tied at one point, so no device current flows in a ring (``doc/notes/core-supply-rails.md``). ``signoff/lna_core.toml`` judges the RC extraction (``parasitics = "rc"``), and its core bench holds the supply current and RFOUT at every corner. The densities against both current-density sources are in the datasheet's layout section (H3).
+     - ``signoff run signoff/lna_core.toml``: rows ``core_gain``, ``core_idd``, ``core_idd_fast`` and ``core_rfout`` on the RC extraction at the five corners.
+   * - G2
+     - VBN and VBP were made in the bias cell against its own ground, so a drop between the grounds came off the gate voltage of MN1 and MN2, and the top level had no supply-route resistance to show it.
+     - major
+     - The references that set the core's currents (MNR with its cascode for VBN, MPR for VBP, in ``lna_ref``) sit on the core's rails and take currents from ``bias_beta`` (``doc/notes/core-bias-references.md``). The top level carries the supply routes as resistors (0.4 ohm for each of the core's, 2.4 ohm for the others), estimated from a floorplan with the core beside the pads.
+     - ``routes`` bench, own row ``routes_core_shift`` (core current within 5% with ten times the core's ground route) at every corner.
+   * - G3
+     - With 20 mismatch samples at -22 dBm the detector-derived gain error reached +1.064 dB at ss, 1.71 V, -20 C, low R and C, and -1.007 dB at ff, 1.71 V, 85 C, high R and C, because the match term spans -0.73 to +1.18 dB between them against one constant.
+     - major
+     - The output tap is shunted by a poly resistor of about 3.1 kohm (RO, twice the reactance of the shunt units at 1 GHz), so the tap ratio follows the poly and MIM corners as the match term does, and the two cancel with no trim. The tap ratio becomes 18.495 dB and Cmatch +0.38 dB. The crossings run the detector bench with 20 samples at -30, -26 and -22 dBm against an own row of ±0.8 dB.
+     - ``make crossings``, own row ``detector_gain_crossing`` in ``benches/crossings.toml`` (``doc/crossings.md``); row ``detector_gain`` at the five corners.
+   * - G4
+     - The tester's tone was read 400 ns after it started, 0.05 to 0.19 dB from a 2 to 3 us reading, and the no-tone reading came from the operating point.
+     - moderate
+     - The detector bench and the datasheet's procedure read both levels after the detectors have settled, with the no-tone reading from a settled transient. Cmatch was restated from that bench.
+     - ``detector`` bench at every corner, row ``detector_gain``.
+   * - G5
+     - The drawn core added about 240 fF at the input. S11 at ff_hot was -9.40 dB and the RFIN capacitance margin 210 fF.
+     - moderate
+     - XN was narrowed to straps, the X risers kept 2.5 um or more from any Y strap, and XN's and MP1's gates run in metal1 along the rows (two recorded attempts, ``doc/notes/input-capacitance-layout.md``).
+     - ``ac`` bench, row ``s11`` and figure ``rfin_margin_ff`` with six samples at every corner.
+   * - G6
+     - MN1 and MN2, whose ratio sets the cancellation, sat side by side with their centroids 47 um apart and no dummies.
+     - moderate
+     - The NMOS row is one common centroid: a dummy pair at each end, MN1 in two halves, MN2 in two halves and MNR in the middle.
+     - ``noise`` bench, own row ``noise_figure_mismatch`` (six samples, at most 4.0 dB) at every corner.
+   * - G7
+     - P2 said that the extraction supplies the p-well to deep n-well junction as 36 fF. That is the whole coupling of RFOUT to VDD. Magic extracts the junction as a linear 14.6 fF, where the kit's pw2dn diode gives 45.7 to 48.2 fF at the 1.1 V across it.
+     - minor
+     - P2 corrected. The 32 fF difference is added from RFOUT to the core's VDD in the top level and in the core bench.
+     - ``ac`` bench (row ``s11``, output impedance) and core bench.
+   * - H1
+     - ``scripts/crossings.tcl`` read the limits through a hand-written TOML reader and compared every figure with its limit, although ``signoff sim`` judges every row that it runs.
+     - moderate
+     - ``scripts/crossings.py`` only formats the row lines and spread lines that ``signoff sim`` prints, and stops on any line that it cannot read. ``scripts/results_table.py`` takes its limit texts and verdicts from the run's ``report.json``. ``scripts/limits.tcl`` is gone.
+     - ``make crossings``; ``make datasheet``.
+   * - H2
+     - A backup of the Makefile was committed.
+     - minor
+     - Removed, and backup, reject and editor files are ignored.
+     - ``git ls-files``
+   * - H3
+     - The rails were sized at the technology LEF's current densities only, and the 6 um metal2 rails run at three times the maintainers' more conservative estimate at the fast corners.
+     - minor
+     - The datasheet's layout section gives each rail, strap and via array against both sources. Metal3 bars now run over both rails wherever no signal strap crosses them, with a metal3 and metal4 stack on VDD past the Y link, and MF's drain lands on three wider straps, which took its via2 cuts from 1.15 to 0.77 of the LEF's figure. Every element is inside the LEF's limits. The maintainers' estimate is still exceeded on the VSS metal2 under the XN straps (2.60 times) and on the VDD bars beside the Y link (2.20 times), because signal straps cross the rails there on metal3 and metal4 over VSS cost S11.
+     - datasheet, layout section; ``signoff run signoff/lna_core.toml`` and ``signoff/det_pair.toml``.
+   * - H4
+     - CI on a clean clone took 17 min 45 s against 15 minutes, mostly the detector bench's 12 us ramp and 1.5 us tone at 20 ps on 90 runs, and the faults.
+     - moderate
+     - The tone bench ramps at a 10 ns step, then holds the supply and runs its tone from the held operating point. The RC-extracted core and the detector bench are solved with KLU (not the noise bench, where ngspice does not support it). The start-up fault is caught by the tone bench's reference reading from its ramp (``tone_iref``), since the tone itself now starts from the operating point. The detector bench's ramp at a 10 ns step already takes under 1 s of a run, and nearly all the rest is its tone at 20 ps, so the tone's dwell went from 1.5 to 1.0 us, two thirds of the time steps. The figure then reads at most 0.015 dB above its settled value (tt and ss_cold at -30 and -22 dBm, against 2 to 3 us), a tenth of the bench's own Newton-tolerance error (``doc/notes/detector-bench-tolerance.md``), and the datasheet's procedure follows the bench. No row, corner, level, sample or tolerance changed. The clean-clone run still took 22 min 25 s on this machine: rows 822 s, most of it the detector bench, and faults 410 s, most of it the model bench that ``mpb_leg_width`` must fail at five corners, since the specification asks for a circuit fault that moves a figure of the model. A detector deck at reltol 1e-5 and a 40 ps step is more accurate and about a quarter faster, but moves every detector figure, so it waits on a restated Cmatch and a rerun of the crossings. Open, in ``signoff/pending`` (ci_time, detector_tolerance).
+     - README, time of the clean-clone CI run.
+   * - H5
+     - New targets were met at their edge: S11 at ff_hot, the RFIN capacitance margin at ff_hot, the drawn tap ratio and the noise figure at tt against its stretch row. The RC extraction moves the core bench by about 0.3 dB of gain against the C-only one.
+     - minor
+     - Recorded in the datasheet's margins section with the run. The rail bars and MF straps moved S11 at ff_hot to -10.020 dB at no cost in area. The other margins were left, since each remedy costs something else: the tap ratio would need a new tap array, and the noise figure more current against the 18 mW row.
+     - ``ac``, ``noise``, ``core`` and ``det_taps`` benches.

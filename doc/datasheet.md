@@ -2,7 +2,7 @@
 
 Carrune amplifies 0.1 to 2.0 GHz from a 50-ohm source into the on-chip mixer (2 kohm in parallel with 0.5 pF). The input stage is a current-reuse inverter (MP1, MN1) with a 400-ohm feedback resistor RF, which sets the input resistance. MN2, a common-source stage on the inverter's input (through CX) with the cascode MNC, and the follower MF, driven from the inverter's output Y, add their currents at RFOUT. The signal adds there while part of MN1's and MP1's channel noise cancels. The current source MPB feeds MN2's drain, so that MF carries only part of MN2's current. The bias comes from a beta multiplier with start-up whose replicas track MN2, MNC and MF, and two matched square-law detectors on capacitive taps of the input and output let a tester read the gain at DC.
 
-Unless a figure says otherwise, it comes from `signoff run signoff/carrune.toml` (and `signoff/lna_core.toml` for the core's own rows) in the CI run of a clean clone of commit 83b2c16, with an empty HOME, on 8 cores. In that run the core is simulated from its extracted layout and the bias, detectors, test mux and mode logic from their schematic netlists with estimated wire and pad loads. The run folders are `build/signoff/carrune` and `build/signoff/lna_core` of that clone. Device-level figures cannot be read from the extracted core, whose devices are renumbered, so they come from the schematic netlist of the same circuit, run by `signoff sim signoff/carrune.toml devices --corner CORNER --schematic`, and are marked as such.
+Unless a figure says otherwise, it comes from `signoff run signoff/carrune.toml` (and `signoff/lna_core.toml` and `signoff/det_pair.toml` for the drawn blocks' own rows) in `bash .ci/run` on a clean clone of commit b4b0cb8, with an empty HOME, on 8 cores. In that run the core and the detector pair are simulated from their extracted layouts and the bias cell, test mux and mode logic from their schematic netlists with estimated wire, pad and supply-route loads. The run folders are `build/signoff/carrune`, `build/signoff/lna_core` and `build/signoff/det_pair` of that clone. Device-level figures come from the schematic netlist of the same circuit, run by `signoff sim signoff/carrune.toml devices --corner CORNER --schematic`, and are marked as such.
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.71 V, 85 C, high R and C), ff_cold (1.89 V, -20 C, low R and C) and ff_hot (1.71 V, 85 C, low R and C).
 
@@ -11,8 +11,8 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.7
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V, one domain for analog and logic |
-| RFIN | input | from the 50-ohm source through an off-chip 100 pF block, DC 0.76 to 0.89 V over the corners |
-| RFOUT | output | to the mixer (2 kohm in parallel with 0.5 pF), DC-coupled, 0.64 to 0.72 V |
+| RFIN | input | from the 50-ohm source through an off-chip 100 pF block, DC 0.75 to 0.89 V over the corners |
+| RFOUT | output | to the mixer (2 kohm in parallel with 0.5 pF), DC-coupled, 0.66 to 0.72 V |
 | TEST_EN, TEST_SEL | input | mode pins with on-chip pull-downs (about 95 kohm), so open pins give normal mode |
 | ATEST_A, ATEST_B | analog output | test outputs, open in normal mode |
 
@@ -20,9 +20,9 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.7
 
 | TEST_EN | TEST_SEL | Mode | ATEST_A | ATEST_B | Supply current, tt |
 |---|---|---|---|---|---|
-| 0 or open | any | normal | open | open | 9.09 mA |
-| 1 | 0 or open | detector | input detector, 0.61 to 0.66 V with no tone | output detector, same level | 9.16 mA |
-| 1 | 1 | bias | reference current replica, 23 to 43 uA into 0.9 V | open | |
+| 0 or open | any | normal | open | open | 8.95 mA |
+| 1 | 0 or open | detector | input detector, 0.61 to 0.67 V with no tone | output detector, same level | 9.01 mA |
+| 1 | 1 | bias | reference current replica, 23.3 to 43.3 uA into 0.9 V | open | |
 
 The mode logic `carrune_ctrl` decodes the pins into complementary selects for the test mux's transmission gates and the detectors' enable. It is combinational, so a mode change takes effect as soon as the pins settle.
 
@@ -31,127 +31,195 @@ The mode logic `carrune_ctrl` decodes the pins into complementary selects for th
 You measure the gain with a CW tone at 1 GHz and two DC voltmeters:
 
 1. Set detector mode (TEST_EN high, TEST_SEL low) and leave the port quiet.
-2. Read ATEST_A and ATEST_B (Vin,0 and Vout,0) once the detectors have settled, at least 400 ns after the mode change.
-3. Apply a tone of -30 to -22 dBm and read both pins again (Vin,tone and Vout,tone) after 400 ns.
+2. Wait at least 10 us after power-up or the mode change, so that the input stage's bias (time constant about 0.3 us, through RBN and CX) and the detectors have settled. Then read ATEST_A and ATEST_B (Vin,0 and Vout,0), each averaged over 1 us.
+3. Apply a tone of -30 to -22 dBm, wait 0.9 us and read both pins again (Vin,tone and Vout,tone), each averaged over 100 ns or longer. The detectors have settled by then. The input stage's bias still creeps, so G reads up to 0.015 dB above its settled value (tt and ss_cold at -30 and -22 dBm, detector bench against 2 to 3 us); a wait of 1.4 us takes that below 0.003 dB.
 4. Compute
 
        G = 20 log10(kin/kout) + 10 log10((Vout,tone - Vout,0) / (Vin,tone - Vin,0)) + Cmatch
 
-   with 20 log10(kin/kout) = 17.50 dB and Cmatch = +0.08 dB.
+   with 20 log10(kin/kout) = 18.495 dB and Cmatch = +0.38 dB.
 
-No trim is needed. Over five corners, three levels (-30, -26 and -22 dBm) and six mismatch samples each, G is within -0.36 to +0.35 dB of the .ac gain (`detector` bench, row detector_gain, limit ±1.0 dB).
+No trim is needed. Over the five corners, three levels (-30, -26 and -22 dBm) and six mismatch samples each, G is within -0.571 to +0.607 dB of the .ac gain (`detector` bench, row detector_gain in the results table below). At the twelve crossing corners, with 20 mismatch samples at each of the three levels, it is within -0.606 to +0.686 dB (`make crossings` on commit 6b89551, own row detector_gain_crossing, `doc/crossings.md`). These figures carry the detector bench's own error, which reads G 0.19 dB low at tt and -30 dBm and about 0.06 dB low at -22 dBm (`doc/notes/detector-bench-tolerance.md`); Cmatch was centred on the same bench.
 
 The detector shifts that your voltmeters must resolve are small at the low end of the range. From the same run (`detector` bench, six samples at each corner):
 
 | Corner | Input detector, -30 dBm (mV) | Output detector, -30 dBm (mV) | Input detector, -22 dBm (mV) | Output detector, -22 dBm (mV) |
 |---|---|---|---|---|
-| tt | 0.233 to 0.241 | 0.256 to 0.263 | 1.47 to 1.52 | 1.61 to 1.65 |
-| ss_cold | 0.286 to 0.300 | 0.384 to 0.400 | 1.79 to 1.88 | 2.41 to 2.50 |
-| ss_hot | 0.243 to 0.253 | 0.281 to 0.291 | 1.56 to 1.61 | 1.77 to 1.83 |
-| ff_cold | 0.229 to 0.236 | 0.192 to 0.197 | 1.44 to 1.49 | 1.21 to 1.24 |
-| ff_hot | 0.200 to 0.204 | 0.138 to 0.141 | 1.27 to 1.29 | 0.86 to 0.88 |
+| tt | 0.229 to 0.234 | 0.185 to 0.187 | 1.41 to 1.44 | 1.16 to 1.17 |
+| ss_cold | 0.288 to 0.296 | 0.299 to 0.304 | 1.78 to 1.83 | 1.86 to 1.89 |
+| ss_hot | 0.248 to 0.254 | 0.220 to 0.223 | 1.53 to 1.55 | 1.36 to 1.38 |
+| ff_cold | 0.215 to 0.219 | 0.123 to 0.124 | 1.34 to 1.36 | 0.773 to 0.781 |
+| ff_hot | 0.189 to 0.191 | 0.0893 to 0.0902 | 1.16 to 1.18 | 0.555 to 0.561 |
 
-A reading error δ on a shift S moves G by about 4.34 δ/S dB. The smallest shift is 0.138 mV (output detector at ff_hot, -30 dBm), so for 0.1 dB of reading error each difference of two readings must hold to about 3 uV. At -22 dBm the same budget allows about 20 uV.
+A reading error δ on a shift S moves G by about 4.34 δ/S dB. The smallest shift is 0.089 mV (output detector at ff_hot, -30 dBm), so for 0.1 dB of reading error each difference of two readings must hold to about 2 uV. At -22 dBm the same budget allows about 13 uV.
 
 ### Detector design
 
-The input tap has 15 series and 1 shunt unit capacitor, the output tap 2 series and 14 shunt, so kin/kout is exactly 7.5 (17.50 dB) and does not move with the detectors' input capacitance. Each detector is a moderate-inversion nfet_01v8_lvt source follower at 35 uA with a 2 pF filter. The match term 20 log10 abs(1 + Γ), taken at the source's side of the 100 pF block, spans -0.08 to +0.58 dB over the corners and mismatch samples. The detector pair adds +0.1 to +0.3 dB of its own at the cold corners, where the gain is highest and the two detectors see the most different amplitudes. The constant Cmatch = +0.08 dB centres the whole error. Compression at the detector levels stays within 0.06 dB. At the crossing corners (`doc/crossings.md`) the error at -22 dBm stays within ±1 dB too.
+The two detectors are matched nfet_01v8_lvt source followers in moderate inversion at 35 uA, each with a 2 pF filter, drawn as mirror images in `det_pair`. The input tap has 15 series and 1 shunt unit capacitor. The output tap has 2 series and 14 shunt units, and RO, a res_high_po resistor of about 3.1 kohm (twice the shunt units' reactance at 1 GHz), shunts it as well. RO makes the tap ratio follow the poly and MIM corners in the same sense as the match term 20 log10 abs(1 + Γ), which is taken at the source's side of the 100 pF block, so the two cancel over the corners and no trim is needed. The schematic gives 18.495 dB for the tap ratio at tt, and the drawn pair gives 18.404 dB (`det_taps` bench of `signoff/det_pair.toml`, row tap_ratio, within 0.1 dB of the schematic). The constant Cmatch = +0.38 dB centres the whole error at the five corners. Compression at the detector levels is held within ±0.15 dB by an own row. At the crossing corners, with 20 mismatch samples at each of the three levels, the error is given in `doc/crossings.md`.
 
-In bias mode ATEST_A carries a 1:1 copy of the reference current (23.3 to 43.3 uA over the corners), within 0.36% of it with 0.9 V forced on the pin (`testmode` bench). Detector mode adds 0.07 mA to the supply current at tt.
+In bias mode ATEST_A carries a 1:1 copy of the reference current, with 0.9 V forced on the pin (`testmode` bench, own rows testmode_replica and testmode_open).
 
 ## Operating point at tt
 
-Figures from the `devices` bench at tt (1.8 V, 27 C), schematic netlist. The margin is |VDS| less VDSAT.
+Figures from the `devices` bench at tt (1.8 V, 27 C) on the schematic netlist (`signoff sim signoff/carrune.toml devices --corner tt --schematic` at commit 634ce45). The margin is |VDS| less VDSAT.
 
 | Device | Type and size (um) | Current (mA) | Margin (V) |
 |---|---|---|---|
-| MP1 | pfet_01v8_lvt, 28 fingers of 4/0.35 | 3.36 | 0.43 |
-| MN1 | nfet_01v8_lvt, 56 fingers of 2.5/0.15 | 3.36 | 0.71 |
+| MP1 | pfet_01v8_lvt, 28 fingers of 4/0.35 | 3.35 | 0.43 |
+| MN1 | nfet_01v8_lvt, 56 fingers of 2.5/0.15 | 3.35 | 0.71 |
 | MN2 | nfet_01v8_lvt, 132 fingers of 2.5/0.15 | 4.63 | 0.17 |
 | MNC | nfet_01v8_lvt, 300 fingers of 2.5/0.15 | 2.93 | 0.31 |
 | MF | nfet_01v8_lvt, 30 fingers of 2.8/0.25, own p-well | 3.28 | 0.90 |
 | MPB | pfet_01v8_lvt, 30 fingers of 5/0.5, into N2 | 1.70 | 1.13 |
 
-Every core device is in saturation at every corner. The least margin is MNC's 0.18 V at ff_hot. From the `ac` bench on the extracted core, RFIN sits at 0.87 V and RFOUT at 0.70 V at tt, VBF is 1.53 V, MF's VGS 0.83 V, and the VBF replica's feed keeps 0.27 V (0.18 V at ss_cold, 0.19 V at ss_hot). The output impedance of the chip alone is 47 ohm at 1 GHz and 45 ohm at 2 GHz.
+Every core device is in saturation at tt, ss_hot and ff_hot, where the same bench was run. The least margin is MNC's 0.18 V at ff_hot. From the `ac` bench on the extracted circuit at tt, RFIN sits at 0.87 V and RFOUT at 0.70 V, VBF is 1.53 V, MF's VGS 0.83 V, and the VBF replica's feed keeps 0.27 V (0.18 V at ss_cold, 0.19 V at ss_hot). The output impedance of the chip alone is 48 ohm at 1 GHz and 46 ohm at 2 GHz at tt, and 39 to 57 ohm at 1 GHz over the corners and samples.
 
-Over six mismatch samples at each of the five corners (`ac` bench, extracted core), RFOUT stays within 0.64 to 0.72 V, MN2 keeps at least 0.14 V and MNC at least 0.15 V above VDSAT. These margins are read from the nets N2 and RFOUT less the VDSAT of the bias replicas M10 and M17, which run at MN2's and MNC's gate voltage and current density. On the schematic they agree with the device probes within 5 mV.
+Over six mismatch samples at each of the five corners (`ac` bench, extracted core), RFOUT stays within 0.655 to 0.719 V, MN2 keeps at least 0.135 V and MNC at least 0.162 V above VDSAT. These margins are read from the nets N2 and RFOUT less the VDSAT of a meter device in the bench at MN2's gate voltage and current density and of the bias replica M17 at MNC's. On the schematic at tt they agree with the device probes within 5 mV (0.172 against 0.168 V for MN2, 0.306 against 0.309 V for MNC).
 
 ## Noise
 
-The noise figure is referred to a 50-ohm source at 290 K at every corner, with the circuit at the corner temperature. On the extracted core (`noise` bench) it is 2.86 dB at tt and 3.70 dB at ss_hot, the worst corner. The share of F - 1 from each device comes from the `devices` bench on the schematic netlist, which reads 0.07 to 0.1 dB lower than the extracted core:
+The noise figure is referred to a 50-ohm source at 290 K at every corner, with the circuit at the corner temperature. On the extracted core (`noise` bench) it is 2.92 dB at tt and 3.77 dB at ss_hot, the worst corner. The share of F - 1 from each device comes from the `devices` bench on the schematic netlist (the runs named under the operating point, at tt, ss_hot and ff_hot):
 
 | Device | tt | ss_hot | ff_hot |
 |---|---|---|---|
-| MN1 | 0.28 | 0.53 | 0.27 |
-| MN2 | 0.25 | 0.30 | 0.43 |
-| RF | 0.21 | 0.25 | 0.26 |
+| MN1 | 0.29 | 0.54 | 0.29 |
+| MN2 | 0.24 | 0.29 | 0.42 |
+| RF | 0.21 | 0.26 | 0.27 |
 | MF | 0.09 | 0.11 | 0.14 |
-| MP1 | 0.03 | 0.06 | 0.03 |
-| MPB, MNC, bias resistors, load | 0.03 | 0.04 | 0.05 |
-| Noise figure, schematic (dB) | 2.78 | 3.60 | 3.40 |
+| MP1 | 0.04 | 0.07 | 0.03 |
+| MPB, MNC, RBN, RBF, load, bias and test blocks | 0.04 | 0.05 | 0.07 |
+| Noise figure, schematic (dB) | 2.84 | 3.66 | 3.46 |
 
 MN1's share is what the partial cancellation leaves (see `doc/notes/cancellation-vs-compression.md`). At ss_hot the inverter runs at 2.5 mA against 3.4 mA at tt, which is why MN1 dominates there.
 
 ## Curves
 
-Gain and S11 over the band, taken at the source's side of the 100 pF block, `ac` bench of `signoff run`, extracted core:
+The curves are drawn by `scripts/plot_datasheet.py` from the run named at the top of this page (`make plots PLOT_RUN=build/signoff/carrune` in that clone), with the core and the detector pair extracted, and the dashed lines are the limits that signoff printed for the rows.
+
+Gain and S11 over the band, taken at the source's side of the 100 pF block, `ac` bench:
 
 ![Gain and S11](plots/gain_s11.png)
 
-Gain at 1 GHz against available input power, `p1db` bench of `signoff run`, extracted core. The P1dB proc in `tcl/p1db.tcl` takes the gain at -30 dBm as the small-signal reference.
+Gain at 1 GHz against available input power, `p1db` bench. The P1dB proc in `tcl/p1db.tcl` takes the gain at -30 dBm as the small-signal reference.
 
 ![Compression](plots/compression.png)
 
-Noise figure across the band against a 290 K source, `noise` bench, extracted core. The row holds it at 1 GHz, where ss_hot reads 3.70 dB.
+Noise figure across the band against a 290 K source, `noise` bench. The row holds it at 1 GHz, where ss_hot reads 3.77 dB.
 
 ![Noise figure](plots/noise_figure.png)
 
-Tester's gain less the .ac gain at each input level, corner and mismatch sample, `detector` bench, extracted core with the detectors from their schematic:
+Tester's gain less the .ac gain at each input level, corner and mismatch sample, `detector` bench:
 
 ![Detector error](plots/detector_error.png)
 
-At -20 dBm MF never cuts off. Its least current over the tone is 1.68 mA of a 3.33 mA mean at tt and 0.90 mA of 2.60 mA at ss_cold (`devices` bench, schematic).
+At -20 dBm MF never cuts off. Its least current over the tone is 1.69 mA of a 3.33 mA mean at tt, 1.51 mA of 3.14 mA at ss_hot and 2.95 mA of 4.46 mA at ff_hot (`devices` bench, schematic, the runs named under the operating point).
 
 ## Results
 
-The table gives every row of the specification at each of its corners, as the least and greatest value over the mismatch samples and input levels that the row runs. An empty cell is a corner that the row does not run. The table is written into this page by `scripts/results_table.tcl` from the run's `values.csv` (`make datasheet` after a `signoff run`), so its figures are the run's own. Rows marked extracted core run the whole circuit with the core from its extracted layout and the other blocks from their schematics.
+The table gives every row of the specification at each of its corners, as the least and greatest value over the mismatch samples and input levels that the row runs. An empty cell is a corner that the row does not run. The table is written into this page by `scripts/results_table.py` from the run's `values.csv`, and each row's limit text and status from the run's `report.json` (`make datasheet` after a `signoff run`), so its figures and verdicts are signoff's own. Rows marked extracted core run the whole circuit with the core and the detector pair from their extracted layouts and the other blocks from their schematics. The core's own rows (bench `core`) run the core alone on signoff's RC extraction, and the detector pair's (bench `det_taps`) the pair alone on its RC extraction.
 
 <!-- results table, written by scripts/results_table.py -->
 
-Run: the CI run of a clean clone of commit 83b2c16 (build/signoff/carrune and build/signoff/lna_core).
+Run: bash .ci/run on a clean clone of commit b4b0cb8 (build/signoff of that clone). Verdicts: carrune: PASS; lna_core: PASS; det_pair: PASS.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | Figures from |
-|---|---|---|---|---|---|---|---|---|---|
-| chain_typical | at least 10 | dB | 17.72 |  |  |  |  | tone | extracted core |
-| chain | at least 10 | dB | 17.72 | 18.55 | 18.39 | 16.47 | 16.20 | tone | extracted core |
-| gain | at least 10 | dB | 16.02 | 16.69 | 16.13 | 15.09 | 14.57 | ac | extracted core |
-| s11 | at most -8 | dB | -11.12 | -12.51 | -11.40 | -9.48 | -9.40 | ac | extracted core |
-| noise_figure | at most 4.0 | dB | 2.86 | 2.54 | 3.70 | 2.30 | 3.49 | noise | extracted core |
-| noise_figure_typical | at most 3.0 (stretch) | dB | 2.86 |  |  |  |  | noise | extracted core |
-| p1db | at least -20 | dBm | -10.91 | -11.68 | -12.69 | -9.09 | -10.89 | p1db | extracted core |
-| iip3 | at least -10 | dBm | 2.30 | 1.42 | -0.565 | 4.39 | 0.323 | model | model, fitted on the extracted core |
-| iip3_stretch | at least -5 (stretch) | dBm | 2.30 | 1.42 | -0.565 | 4.39 | 0.323 | model | model, fitted on the extracted core |
-| model_gain | at least -0.5, at most 0.5 | dB | -3.0e-04 | -3.0e-04 | 3.0e-04 | -3.0e-04 | 2.0e-04 | model | model, fitted on the extracted core |
-| detector_gain | at least -1.0, at most 1.0 | dB | 0.185 to 0.284 | 0.221 to 0.346 | -0.304 to -0.146 | 0.283 to 0.353 | -0.363 to -0.218 | detector | extracted core |
-| power | at most 18 | mW | 16.49 |  |  |  |  | power | extracted core |
-| stability | at least 1 |  | 2.67 | 2.68 | 2.65 | 2.78 | 2.79 | stability | extracted core |
-| stability_delta | at most 1 |  | 0.913 | 0.926 | 0.935 | 0.875 | 0.895 | stability | extracted core |
-| startup | at most 10 | us | 0 | 0 | 0 | 0 | 0 | startup | extracted core |
-| startup_current | at least 5 | uA | 31.77 | 23.32 | 29.52 | 35.54 | 43.50 | startup | extracted core |
-| logic_bench | at most 0 |  | 0 |  |  |  |  | logic | RTL and mapped netlist |
-| logic_reset | at most 0 |  | 0 |  |  |  |  | logic | RTL and mapped netlist |
-| flow_setup | at least 0 | ns | 398.9 |  |  |  |  | flow | routed layout |
-| flow_hold | at least 0 | ns | 0.232 |  |  |  |  | flow | routed layout |
-| flow_route | at most 0 |  | 0 |  |  |  |  | flow | routed layout |
-| core_gain | at least 10 | dB | 17.80 | 18.63 | 18.47 | 16.54 | 16.29 | core | extracted core |
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status | Bench | Figures from |
+|---|---|---|---|---|---|---|---|---|---|---|
+| chain_typical | at least 10 | dB | 17.64 |  |  |  |  | pass | tone | extracted core and detector pair |
+| chain | at least 10 | dB | 17.64 | 18.49 | 18.31 | 16.38 | 16.12 | pass | tone | extracted core and detector pair |
+| gain | at least 10 | dB | 16.00 | 16.68 | 16.08 | 15.06 | 14.52 | pass | ac | extracted core and detector pair |
+| s11 | at most -8 | dB | -12.02 | -13.09 | -11.30 | -10.30 | -10.02 | pass | ac | extracted core and detector pair |
+| noise_figure | at most 4 | dB | 2.92 | 2.60 | 3.77 | 2.35 | 3.56 | pass | noise | extracted core and detector pair |
+| noise_figure_typical | at most 3 | dB | 2.92 |  |  |  |  | met (stretch) | noise | extracted core and detector pair |
+| p1db | at least -20 | dBm | -10.92 | -11.79 | -12.67 | -9.11 | -10.75 | pass | p1db | extracted core and detector pair |
+| iip3 | at least -10 | dBm | 2.28 | 1.31 | -0.636 | 4.41 | 0.480 | pass | model | model, fitted on the extracted core and detector pair |
+| iip3_stretch | at least -5 | dBm | 2.28 | 1.31 | -0.636 | 4.41 | 0.480 | met (stretch) | model | model, fitted on the extracted core and detector pair |
+| model_gain | at least -0.5, at most 0.5 | dB | -4.0e-04 | -5.0e-04 | 4.0e-04 | -3.0e-04 | 1.0e-04 | pass | model | model, fitted on the extracted core and detector pair |
+| detector_gain | at least -1, at most 1 | dB | 0.186 to 0.388 | 0.429 to 0.607 | -0.068 to 0.097 | -0.057 to 0.114 | -0.571 to -0.436 | pass | detector | extracted core and detector pair |
+| power | at most 18 | mW | 16.23 |  |  |  |  | pass | power | extracted core and detector pair |
+| stability | at least 1 |  | 2.84 | 2.92 | 2.97 | 2.79 | 2.92 | pass | stability | extracted core and detector pair |
+| stability_delta | at most 1 |  | 0.905 | 0.916 | 0.923 | 0.874 | 0.890 | pass | stability | extracted core and detector pair |
+| startup | at most 10 | us | 0 | 0 | 0 | 0 | 0 | pass | startup | extracted core and detector pair |
+| startup_current | at least 5 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | startup | extracted core and detector pair |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | pass | logic | RTL and mapped netlist |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | pass | logic | RTL and mapped netlist |
+| flow_setup | at least 0 | ns | 398.9 |  |  |  |  | pass | flow | routed layout |
+| flow_hold | at least 0 | ns | 0.232 |  |  |  |  | pass | flow | routed layout |
+| flow_route | at most 0 |  | 0 |  |  |  |  | pass | flow | routed layout |
+| tone_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.50 to 29.51 | 35.53 | 43.47 to 43.48 | pass | tone | extracted core and detector pair |
+| tone_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.70 to 7.71 |  |  | pass | tone | extracted core and detector pair |
+| tone_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.86 to 11.87 | pass | tone | extracted core and detector pair |
+| tone_settled | at most 2 | mV | 8.5e-03 | 1.5e-03 | 0.024 | 3.1e-03 | 0.033 | pass | tone | extracted core and detector pair |
+| ac_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | ac | extracted core and detector pair |
+| ac_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | ac | extracted core and detector pair |
+| ac_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | ac | extracted core and detector pair |
+| ac_rfout | at least 0.55, at most 0.75 | V | 0.692 to 0.703 | 0.684 to 0.693 | 0.662 to 0.671 | 0.707 to 0.719 | 0.655 to 0.665 | pass | ac | extracted core and detector pair |
+| ac_mn2_margin | at least 0.1 | V | 0.164 to 0.182 | 0.135 to 0.152 | 0.157 to 0.175 | 0.168 to 0.186 | 0.182 to 0.201 | pass | ac | extracted core and detector pair |
+| ac_mnc_margin | at least 0.1 | V | 0.297 to 0.310 | 0.370 to 0.381 | 0.232 to 0.247 | 0.335 to 0.348 | 0.162 to 0.179 | pass | ac | extracted core and detector pair |
+| noise_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | noise | extracted core and detector pair |
+| noise_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | noise | extracted core and detector pair |
+| noise_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | noise | extracted core and detector pair |
+| noise_figure_mismatch | at most 4 | dB | 2.87 to 2.95 | 2.54 to 2.64 | 3.70 to 3.81 | 2.31 to 2.38 | 3.51 to 3.58 | pass | noise | extracted core and detector pair |
+| p1db_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | p1db | extracted core and detector pair |
+| p1db_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | p1db | extracted core and detector pair |
+| p1db_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | p1db | extracted core and detector pair |
+| detector_iref | at least 20, at most 50 | uA | 31.79 to 32.42 | 23.37 to 23.93 | 29.53 to 30.11 | 35.55 to 36.25 | 43.45 to 44.19 | pass | detector | extracted core and detector pair |
+| detector_idd | at least 4.5, at most 10 | mA | 8.81 to 9.44 | 6.34 to 6.94 | 7.59 to 8.11 |  |  | pass | detector | extracted core and detector pair |
+| detector_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.25 to 12.01 | 11.79 to 12.38 | pass | detector | extracted core and detector pair |
+| detector_compression | at least -0.15, at most 0.15 | dB | -0.025 to -2.8e-03 | -0.031 to -5.0e-03 | -0.060 to -6.2e-03 | -0.017 to -2.0e-03 | -0.053 to -5.9e-03 | pass | detector | extracted core and detector pair |
+| stability_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | stability | extracted core and detector pair |
+| stability_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | stability | extracted core and detector pair |
+| stability_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | stability | extracted core and detector pair |
+| stability_rfout | at least 0.55, at most 0.75 | V | 0.699 | 0.690 | 0.668 | 0.714 | 0.662 | pass | stability | extracted core and detector pair |
+| startup_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | startup | extracted core and detector pair |
+| startup_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | startup | extracted core and detector pair |
+| startup_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | startup | extracted core and detector pair |
+| startup_leg | at most 1 | % | 3.6e-07 | 5.2e-09 | 5.8e-06 | 1.7e-08 | 1.2e-05 | pass | startup | extracted core and detector pair |
+| startup_fast | at most 10 | us | 2.06 | 1.59 | 2.50 | 1.70 | 2.56 | pass | startup | extracted core and detector pair |
+| power_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | power | extracted core and detector pair |
+| power_idd | at least 4.5, at most 10 | mA | 8.95 to 9.01 | 6.51 to 6.55 | 7.71 to 7.77 |  |  | pass | power | extracted core and detector pair |
+| power_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 to 11.49 | 11.87 to 11.95 | pass | power | extracted core and detector pair |
+| routes_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.50 | 35.53 | 43.47 | pass | routes | extracted core and detector pair |
+| routes_core_shift | at least -5, at most 5 | % | -0.084 | -9.8e-04 | -6.4e-03 | -0.375 | -0.356 | pass | routes | extracted core and detector pair |
+| testmode_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | testmode | extracted core and detector pair |
+| testmode_open | at least 1 |  | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | pass | testmode | extracted core and detector pair |
+| testmode_leak | at most 0.1 | uA | 6.3e-05 | 1.1e-04 | 3.6e-06 | 1.2e-05 | 1.3e-05 | pass | testmode | extracted core and detector pair |
+| testmode_replica | at least -5, at most 5 | % | -0.143 | -0.227 | -0.210 | -0.071 | -0.359 | pass | testmode | extracted core and detector pair |
+| noise_calibration | at least -0.02, at most 0.02 | dB | -1.1e-06 | -1.1e-06 | -1.2e-06 | -1.1e-06 | -1.2e-06 | pass | noise_pad | extracted core and detector pair |
+| core_gain | at least 10 | dB | 17.56 | 18.37 | 18.18 | 16.34 | 16.05 | pass | core | extracted core, RC |
+| core_idd | at least 4.5, at most 10 | mA | 8.37 | 6.10 | 7.22 |  |  | pass | core | extracted core, RC |
+| core_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 10.60 | 11.07 | pass | core | extracted core, RC |
+| core_rfout | at least 0.55, at most 0.75 | V | 0.691 | 0.683 | 0.660 | 0.705 | 0.651 | pass | core | extracted core, RC |
+| tap_ratio | at least 18.395, at most 18.595 | dB | 18.40 |  |  |  |  | pass | det_taps | extracted detector pair, RC |
+| tap_ratio_corners | at least 17.969, at most 19.301 | dB |  | 18.10 | 18.06 | 18.95 | 18.89 | pass | det_taps | extracted detector pair, RC |
 
 <!-- end of results table -->
 
 Every row is met, the stretch rows included. The project's own rows (supply and reference currents of every bench, output level and cascode margins over mismatch, settling, test-pin leakage, the noise-figure calibration and the detector's compression) are met as well and are listed in the run's `spec/table.md`.
 
-## Input capacitance margin
+## Margins
 
-The pad and ESD structure of RFIN are not designed yet. The `ac` bench finds the largest extra capacitance from RFIN to ground that keeps S11 at -8 dB or better over the band, in 10 fF steps on top of the 130 fF already estimated. Over six mismatch samples it is 210 fF at ff_hot, the worst corner, 240 fF at ff_cold, 440 fF at tt and ss_hot and 580 fF at ss_cold. A pad and ESD device of up to 200 fF therefore keeps the match at every corner.
+The pad and ESD structure of RFIN are not designed yet. The `ac` bench finds the largest extra capacitance from RFIN to ground that keeps S11 at -8 dB or better over the band, in 10 fF steps on top of the 130 fF already estimated (`rfin_margin_ff`). Over six mismatch samples it is 290 to 310 fF at ff_hot (300 fF without mismatch), the worst corner, 350 to 360 fF at ff_cold, 440 to 470 fF at ss_hot, 530 to 540 fF at tt and 610 to 640 fF at ss_cold. A pad and ESD device of up to 290 fF keeps the match at every corner and sample.
+
+These figures sit near the edge of their targets in the same run:
+
+| Figure | Target | Value | Run |
+|---|---|---|---|
+| Worst S11 from 0.1 to 2.0 GHz at the source's plane, ff_hot | -10 dB or better on the drawn core | -10.02 dB | `ac` bench, row s11 |
+| RFIN capacitance margin at ff_hot, nominal and six samples | at least 300 fF | 300 fF, 290 to 310 fF over the samples | `ac` bench, figure rfin_margin_ff |
+| Tap ratio of the drawn detector pair at tt | the schematic's 18.495 dB, row tap_ratio | 18.404 dB, 0.091 dB below the schematic | `det_taps` bench of `signoff/det_pair.toml`, RC extraction |
+| Noise figure at tt | stretch row noise_figure_typical | 2.92 dB, 2.87 to 2.95 dB over six samples | `noise` bench, rows noise_figure and noise_figure_mismatch |
+
+The RFIN margin's worst sample is 10 fF short of 300 fF. Each of these margins could be restored only at a cost elsewhere: the input's capacitance is set by MP1 and MN1, whose size sets the noise figure, the tap ratio would need a new tap array, and the noise figure more current against the 18 mW row.
+
+The core's own rows run on signoff's RC extraction, and every row of the whole circuit on the capacitance-only extraction. The core bench gives, on the same layout (the RC figures from `signoff run signoff/lna_core.toml` in the run above, the C-only ones from `signoff sim` of a copy of `signoff/lna_core.toml` without `parasitics = "rc"`, at commit 47cbf9f (the layout of every later commit)):
+
+| Corner | Gain, C-only (dB) | Gain, RC (dB) | Current, C-only (mA) | Current, RC (mA) | RFOUT, C-only (V) | RFOUT, RC (V) |
+|---|---|---|---|---|---|---|
+| tt | 17.838 | 17.563 | 8.433 | 8.371 | 0.699 | 0.691 |
+| ss_cold | 18.669 | 18.368 | 6.123 | 6.103 | 0.690 | 0.683 |
+| ff_hot | 16.332 | 16.047 | 11.186 | 11.070 | 0.662 | 0.651 |
+
+The RC extraction takes 0.28 to 0.30 dB of gain, 0.3 to 1.0% of the supply current and 7 to 11 mV of RFOUT off the C-only figures. The whole circuit's rows, which use the C-only extraction, are therefore about 0.3 dB optimistic in gain, which every gain row holds with several dB to spare.
 
 ## Real-number model
 
@@ -161,18 +229,18 @@ The `model` bench (`model/fit_model.tcl`) runs at every corner. It simulates the
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a1 (V/V) | 7.692 | 8.466 | 8.302 | 6.663 | 6.466 |
-| a3 (V/V^3) | -60.4 | -81.4 | -126.1 | -32.3 | -80.0 |
-| Input noise (nV/rtHz, available-voltage plane) | 0.432 | 0.399 | 0.519 | 0.374 | 0.496 |
-| Detector slopes, input and output (V/V^2) | 2.72, 2.80 | 3.33, 3.48 | 2.58, 2.66 | 2.74, 2.79 | 2.10, 2.13 |
-| Largest residual, cubic and detectors (dB) | 0.0004, 0.033 | 0.0007, 0.038 | 0.0026, 0.045 | 0.0002, 0.020 | 0.0022, 0.020 |
-| Model 1 GHz gain (dB) | 17.720 | 18.553 | 18.383 | 16.473 | 16.212 |
-| Model less transistor .ac gain (dB) | -0.0003 | -0.0003 | +0.0003 | -0.0003 | +0.0002 |
-| Model IIP3 (dBm) | 2.30 | 1.42 | -0.56 | 4.39 | 0.32 |
+| a1 (V/V) | 7.631 | 8.410 | 8.243 | 6.600 | 6.403 |
+| a3 (V/V^3) | -60.1 | -83.0 | -127.3 | -31.9 | -76.4 |
+| Input noise (nV/rtHz, available-voltage plane) | 0.438 | 0.405 | 0.526 | 0.379 | 0.504 |
+| Detector slopes, input and output (V/V^2) | 2.51, 2.03 | 3.14, 2.70 | 2.40, 2.07 | 2.48, 1.81 | 1.89, 1.39 |
+| Largest residual, cubic and detectors (dB) | 0.0004, 0.072 | 0.0007, 0.062 | 0.0031, 0.104 | 0.0002, 0.057 | 0.0020, 0.113 |
+| Model 1 GHz gain (dB) | 17.651 | 18.496 | 18.321 | 16.391 | 16.127 |
+| Model less transistor .ac gain (dB) | -0.0004 | -0.0005 | +0.0004 | -0.0003 | +0.0001 |
+| Model IIP3 (dBm) | 2.28 | 1.31 | -0.64 | 4.41 | 0.48 |
 | Model less transistor noise figure (dB) | -0.005 | -0.005 | -0.006 | -0.004 | -0.006 |
-| Tester's formula on the model, less model gain (dB) | +0.25 | +0.29 | -0.24 | +0.32 | -0.28 |
+| Tester's formula on the model, less model gain (dB) | +0.37 | +0.58 | +0.12 | +0.09 | -0.44 |
 
-The gain agreement is that of the cubic's intercept, fitted on transient readings, with the .ac gain of the same corner. The model's IIP3 is 0.5 to 1.8 dB above the transistors' two-tone figure at the three corners where that was run (`doc/iip3.md`, which explains the difference). The tester's formula gives on the model what it gives on the transistors (compare the detector error plot), because the model's detectors keep the slopes and tap ratios of the transistor pair.
+The gain agreement is that of the cubic's intercept, fitted on transient readings, with the .ac gain of the same corner. The model's IIP3 in this run is 0.8 to 1.9 dB above the transistors' two-tone figure at the three corners where that was run (`make iip3`, `doc/iip3.md`, which names its own run and explains the difference). The tester's formula gives on the model what it gives on the transistors (compare the detector error plot), because the model's detectors keep the slopes and tap ratios of the transistor pair.
 
 You can fit and run the model at tt with `make model`.
 
@@ -196,10 +264,65 @@ The same RTL goes through the stock OpenROAD flow on sky130hd (`flow/run_flow.tc
 
 ## Layout
 
-The core is drawn by `layout/lna_core.tcl` in Magic from the kit's device generators and is 155 x 78 um. MN1 and MN2 share one finger unit and orientation and sit side by side, MNC is folded in three rows over MN2, CX is a row of six equal 23 um MIM units under them with CF as a seventh unit above MP1, and MF sits in its own p-well in a deep n-well 4.5 um from the n-wells of MP1 and MPB. Every device has its own guard ring. The layout passes Magic's full DRC and the kit's KLayout deck with no error and matches `spice/lna_core.spice` in LVS (`signoff run signoff/lna_core.toml`). Its extraction adds 1.08 pF of wiring capacitance, most of it between X and XN (0.32 pF, in parallel with CX), between RFOUT and N2 (0.17 pF) and from XN to VSS (0.15 pF).
+Two blocks are drawn, each by one Magic script from the kit's device generators, and each passes Magic's full DRC and the kit's KLayout deck with no error and matches its schematic in LVS.
+
+The core (`layout/lna_core.tcl`, 155 x 129 um) lies between a VSS rail under the NMOS row and a VDD rail over the upper row, each 6 um of metal2 with the port on it. The NMOS row is one common centroid: a dummy pair at each end, MN1 in two halves, MN2 in two halves and the VBN reference MNR in the middle. MNC is folded in three rows over MN2, CX is a row of six 23 um MIM units under the VSS rail with CF as a seventh unit above MP1, and MF sits in its own p-well in a deep n-well 4.5 um from the n-wells of MP1 and MPB. Every source bus reaches its rail on metal3 straps of its own with via2 arrays, and each guard ring is tied at one point, so no device current flows in a ring. XN runs on ten 0.7 um straps from the gate rows to the CX plates, and X's risers stay 2.5 um or more from any Y strap, to keep capacitance off the input (`doc/notes/input-capacitance-layout.md`).
 
 ![Layout of lna_core](plots/layout.png)
 
+The detector pair (`layout/det_pair.tcl`, 87 x 95 um) is drawn as mirror-image halves about a shared bias spine, with the input and output tap arrays of 4 x 4 unit capacitors each in a ring of dummies, and the follower fingers of both detectors interleaved.
+
+![Layout of det_pair](plots/det_pair_layout.png)
+
+### Current density
+
+Two sources give current-density limits for the kit's aluminium layers. The PDK's technology LEF (sky130_fd_sc_hd, nominal corner, `DCCURRENTDENSITY AVERAGE`, Tj = 90 C) gives 2.8 mA/um on metal1 and metal2, 6.8 mA/um on metal3 and metal4, and per cut 0.36 mA (mcon), 0.29 mA (via1), 0.48 mA (via2 and via3) and 2.49 mA (via4). The PDK maintainers' SKY130 sheet of layer resistances and capacitances, table "electromigration rules (estimated)", gives 0.65 mA/um for metal1 and metal2, 1.5 for metal3 and metal4 and 2.3 for metal5, derived from other processes because the foundry released none, and no figures for vias.
+
+The core's worst supply current is 11.07 mA, the largest `core.idd_ma` of its own bench (ff_hot, row core_idd_fast, RC extraction) in the CI run named at the top of this page. It is shared among the straps in proportion to the device currents of the schematic operating point at ff_hot (MP1 4.38 mA, MF 4.42 mA, MPB 2.24 mA, MPR 0.07 mA), evenly among the straps of one device. Where a metal3 or metal4 bar runs over a metal2 rail, the current divides by sheet resistance (0.125 ohm/sq on metal2, 0.047 ohm/sq on metal3 and metal4, from the same LEF). The detector pair's bench prints no supply current, so its figure (0.070 mA into VDD and 0.080 mA out of VSS, ff_cold) comes from the decks of `signoff run signoff/det_pair.toml` rerun with the supply current printed.
+
+| Cell | Element | Net | Layer | Worst current (mA) | Width (um) or cuts | Density | Of LEF limit | Of estimate |
+|---|---|---|---|---|---|---|---|---|
+| lna_core | Rail beside the end of the Y link | VDD | metal2 | 7.45 | 6.0 | 1.24 mA/um | 0.44 | 1.91 |
+| lna_core | Bar above the Y link, same stretch | VDD | metal3 | 3.63 | 1.1 | 3.30 mA/um | 0.49 | 2.20 |
+| lna_core | Rail between the MF and MP1 straps | VDD | metal2 | 4.50 | 6.0 | 0.75 mA/um | 0.27 | 1.15 |
+| lna_core | Bars above and below the Y link, same stretch, each | VDD | metal3 | 2.19 | 1.1 | 1.99 mA/um | 0.29 | 1.33 |
+| lna_core | Rail past the Y link, at the port | VDD | metal2 | 1.80 | 6.0 | 0.30 mA/um | 0.11 | 0.46 |
+| lna_core | Stack past the Y link, each of metal3 and metal4 | VDD | metal3, metal4 | 4.63 | 5.8 | 0.80 mA/um | 0.12 | 0.53 |
+| lna_core | Rail under the last XN strap, metal2 alone | VSS | metal2 | 10.15 | 6.0 | 1.69 mA/um | 0.60 | 2.60 |
+| lna_core | Rail from the last XN strap to the port | VSS | metal2 | 3.75 | 6.0 | 0.63 mA/um | 0.22 | 0.96 |
+| lna_core | Bar from the last XN strap to the port | VSS | metal3 | 7.32 | 4.4 | 1.66 mA/um | 0.24 | 1.11 |
+| lna_core | MF drain straps (3) | VDD | metal3 | 1.47 | 1.1 | 1.34 mA/um | 0.20 | 0.89 |
+| lna_core | MP1 source straps (4) | VDD | metal3 | 1.09 | 0.8 | 1.36 mA/um | 0.20 | 0.91 |
+| lna_core | MPB source straps (5) | VDD | metal3 | 0.45 | 0.8 | 0.56 mA/um | 0.08 | 0.37 |
+| lna_core | MPR source strap | VDD | metal3 | 0.07 | 0.6 | 0.11 mA/um | 0.02 | 0.07 |
+| lna_core | NMOS row source straps (24) | VSS | metal3 | 0.46 | 1.0 | 0.46 mA/um | 0.07 | 0.31 |
+| lna_core | MF strap onto MF's drain bus, each | VDD | via2 | 1.47 | 4 cuts | 0.37 mA/cut | 0.77 | none given |
+| lna_core | MP1 strap onto its source bus, each | VDD | via2 | 1.09 | 6 cuts | 0.18 mA/cut | 0.38 | none given |
+| lna_core | MPB strap onto its source bus, each | VDD | via2 | 0.45 | 10 cuts | 0.045 mA/cut | 0.09 | none given |
+| lna_core | Row source strap onto the source bus, each | VSS | via2 | 0.46 | 2 cuts | 0.23 mA/cut | 0.48 | none given |
+| lna_core | MF strap onto the rail and bars, each | VDD | via2 | 1.47 | 32 cuts | 0.046 mA/cut | 0.10 | none given |
+| lna_core | Row source strap onto the rail | VSS | via2 | 0.46 | 28 cuts | 0.016 mA/cut | 0.03 | none given |
+| lna_core | Metal4 onto metal3, stack past the Y link | VDD | via3 | 4.63 | 350 cuts | 0.013 mA/cut | 0.03 | none given |
+| det_pair | Rail on the right edge | VDD | metal3 | 0.070 | 1.0 | 0.070 mA/um | 0.01 | 0.05 |
+| det_pair | Track to each drain switch MP | VDD | metal2 | 0.070 | 0.32 | 0.22 mA/um | 0.08 | 0.34 |
+| det_pair | Stack from the track to the rail, each side | VDD | via2 | 0.070 | 1 cut | 0.070 mA/cut | 0.15 | none given |
+| det_pair | MP source onto the track, each side | VDD | via1 | 0.070 | 1 cut | 0.070 mA/cut | 0.24 | none given |
+| det_pair | Spine bus from the sinks to the port | VSS | metal2 | 0.080 | 1.8 | 0.044 mA/um | 0.02 | 0.07 |
+| det_pair | Sink sources onto the spine bus | VSS | via1 | 0.080 | 7 stripes of 5 cuts | 0.0023 mA/cut | 0.01 | none given |
+
+Every rail, strap and via array is inside the technology LEF's limits. The largest fractions are 0.77 (the via2 cuts under MF's drain straps) and 0.60 (the VSS rail under the last XN strap). The maintainers' estimate is exceeded on the core's VSS metal2 under the XN straps (2.60 times), on the thin VDD metal3 bars beside the Y link (up to 2.20 times) and on the VDD metal2 between the MF and MP1 straps (1.15 times). Before the metal3 bars were added, the 6 um metal2 rails carried the whole 11.07 mA at the ports, 0.66 of the LEF's figure and 2.84 times the estimate.
+
+The rails could not be doubled over their whole length, for these reasons:
+
+- On VDD, the Y link runs on metal4 across the middle of the rail, and four Y straps, the IPB, VBP and YF straps and CF's Y strap cross it on metal3. Metal3 is therefore limited to 1.1 um bars above and below the link, 1.3 um clear of every Y shape, and metal4 to the stretch past the link's end.
+- On VSS, ten XN straps cross the rail on metal3, so metal2 carries the whole current under each one. Metal4 over the VSS rail was tried and dropped, because it added 0.7 fF to X and 0.9 fF to XN in extraction and moved S11 at ff_hot from -10.011 to -10.004 dB.
+- MF's drain bus has room for two rows of via2, so its current is spread over three 1.1 um straps placed midway between the RFOUT straps.
+- The detector pair was left as drawn. Its densities are at most 0.34 of the estimate.
+
+The per-strap currents assume an even split among the straps of one device, and the densities of the stretches with bars assume that the layers are tied together along their length, as the via2 arrays under the bars do. The via1 rows inside the core's transistors are not covered by the table.
+
+The table's densities follow from the drawn widths and cut counts and from the operating point, and no tool checks them. The bars and straps did not grow the cell's bounding box. Against the drawing before the bars (`signoff run signoff/lna_core.toml` and `signoff sim signoff/carrune.toml ac --corner ff_hot`), the bars and the MF straps moved S11 at ff_hot from -10.011 to -10.020 dB and the core's current at ff_hot from 11.063 to 11.070 mA, and left the RFIN margin at ff_hot at 300 fF (290 to 310 fF over six samples).
+
 ## Limits of these figures
 
-Only the core is drawn. The bias, detectors, test mux and mode logic are simulated from their schematics with estimated wire and pad loads (30 fF on RFIN, 100 fF for each pad), and their layout is not part of this design. The noise figure is from .noise, as ngspice's devices are silent in transient.
+The core and the detector pair are drawn. The bias cell, test mux and mode logic are simulated from their schematics with estimated wire and pad loads (30 fF on RFIN, 100 fF for each pad) and supply-route resistances (0.4 ohm for each of the core's routes, 2.4 ohm for the others), and their layout is not part of this design. The whole circuit's rows use the capacitance-only extraction of both drawn blocks, because the RC extraction of both together gave no figure within about 30 minutes a run, and the RC extraction is judged on each block alone (see Margins). The noise figure is from .noise, as ngspice's devices are silent in transient.
