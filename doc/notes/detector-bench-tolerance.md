@@ -15,4 +15,16 @@
 
 The detector figure is then within 0.01 dB from 10 to 50 ps, and reltol at 1e-4 gives 18.068 dB at 40 ps. A Newton step costs about three iterations instead of two, and the 40 ps tone took 39 s where the default deck's 20 ps tone took 52 s (1.5 us dwell, one ngspice thread, the same machine). At -22 dBm the tight-tolerance figure at 1.0 us is 18.040 dB at 20 ps and 18.035 dB at 40 ps, against 17.970 dB for the default deck at 20 ps and 1.5 us.
 
+**Five corners with the tight deck.** The detector bench with reltol at 1e-5, vntol at 1 nV, a 40 ps step and the 1.0 us dwell, run by `signoff sim signoff/carrune.toml detector --corner C -j 8` at each of the five corners (six samples at each of the three levels, a copy of commit 99072ef with only those two lines changed), gives the error below, beside the default deck's in the CI run of commit b4b0cb8 (Cmatch +0.38 dB in both):
+
+| Corner | Default deck (dB) | Tight deck (dB) | Mean shift at -30, -26, -22 dBm (dB) |
+|---|---|---|---|
+| tt | +0.186 to +0.388 | +0.321 to +0.489 | +0.180, +0.106, +0.063 |
+| ss_cold | +0.429 to +0.607 | +0.475 to +0.685 | +0.110, +0.067, +0.024 |
+| ss_hot | -0.068 to +0.097 | +0.014 to +0.216 | +0.157, +0.107, +0.039 |
+| ff_cold | -0.057 to +0.114 | +0.069 to +0.219 | +0.149, +0.114, +0.079 |
+| ff_hot | -0.571 to -0.436 | -0.493 to -0.332 | +0.137, +0.088, +0.056 |
+
+The tight deck spans -0.493 to +0.685 dB, centred on +0.096 dB, so Cmatch would be restated to about +0.28 dB. The error then depends less on the level than it did, and the compression row reads -0.060 to +0.020 dB.
+
 **What stands.** The bench in CI keeps the default tolerances and the 20 ps step. Its figure is 0.05 to 0.19 dB below the tight-tolerance one, by an amount that depends on level and corner. Cmatch (+0.38 dB) was centred on the default deck, so the tester's error as the bench prints it carries that bias. Moving the bench to the tight tolerances at 40 ps would make it more accurate and about a quarter faster, but it moves every detector figure, so Cmatch has to be restated from the five corners and the crossings (`make crossings`, about two hours here) rerun with it. That change is not made yet, and it is listed in `signoff/pending`.
