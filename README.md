@@ -46,7 +46,7 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit b4b0cb8 
 | Core supply current, RC extraction (mA) | 8.37 | 6.10 | 7.22 | 10.60 | 11.07 | core (`lna_core`) |
 | Tap ratio of the drawn detector pair, RC extraction (dB) | 18.40 | 18.10 | 18.06 | 18.95 | 18.89 | det_taps (`det_pair`) |
 
-All three configurations end in SIGNOFF PASS, and every row of the specification is met. `signoff/pending` holds two rows of the project's own, the CI time and the detector bench's tolerance, both described below. Both stretch rows are met: the noise figure at tt is 2.92 dB, and the model's IIP3 is at least -0.64 dBm at every corner. The noise figure's worst corner is ss_hot, 3.81 dB in the worst of six mismatch samples. The fast corners draw 11.4 to 12.4 mA and are held by rows of their own (see `doc/design_review.rst`, F3). The whole circuit's rows use the capacitance-only extraction, which reads about 0.3 dB more gain than the RC extraction of the core's own rows (`doc/datasheet.md`, margins). The detector bench runs at ngspice's default Newton tolerance, which reads the detector-derived gain 0.19 dB low at tt and -30 dBm (`doc/notes/detector-bench-tolerance.md`). At the twelve crossing corners the detector-derived gain less the .ac gain stays within -0.61 to +0.69 dB over 20 samples at each level (`doc/crossings.md`, commit 6b89551). The transistors' own two-tone IIP3 (`make iip3`) is 0.8 to 1.9 dB below the model's (`doc/iip3.md`).
+All three configurations end in SIGNOFF PASS, and every row of the specification is met. `signoff/pending` holds two rows of the project's own, the CI time and the detector bench's tolerance, both described below. Both stretch rows are met: the noise figure at tt is 2.92 dB, and the model's IIP3 is at least -0.64 dBm at every corner. The noise figure's worst corner is ss_hot, 3.81 dB in the worst of six mismatch samples. The fast corners draw 11.3 to 12.4 mA and are held by rows of their own (see `doc/design_review.rst`, F3). The whole circuit's rows use the capacitance-only extraction, which reads about 0.3 dB more gain than the RC extraction of the core's own rows (`doc/datasheet.md`, margins). The detector bench runs at ngspice's default Newton tolerance, which reads the detector-derived gain 0.19 dB low at tt and -30 dBm (`doc/notes/detector-bench-tolerance.md`). At the twelve crossing corners the detector-derived gain less the .ac gain stays within -0.61 to +0.69 dB over 20 samples at each level (`doc/crossings.md`, commit 6b89551). The transistors' own two-tone IIP3 (`make iip3`) is 0.8 to 1.9 dB below the model's (`doc/iip3.md`).
 
 Four planted faults are caught: a start-up slip in the bias schematic (`startup_pullup_gate`, by tone_iref, the reference current read from the tone bench's supply ramp), a bias mirror width entered per finger (`mpb_leg_width`, by iip3 through the model), a decode slip in carrune_ctrl (`ctrl_decode_slip`, by logic_bench) and MF's p-well left untied in the core's layout (`mf_pwell_untied`, by LVS in `signoff/lna_core.toml`).
 
