@@ -55,7 +55,7 @@ A reading error δ on a shift S moves G by about 4.34 δ/S dB. The smallest shif
 
 ### Detector design
 
-The two detectors are matched nfet_01v8_lvt source followers in moderate inversion at 35 uA, each with a 2 pF filter, drawn as mirror images in `det_pair`. The input tap has 15 series and 1 shunt unit capacitor. The output tap has 2 series and 14 shunt units, and RO, a res_high_po resistor of about 3.1 kohm (twice the shunt units' reactance at 1 GHz), shunts it as well. RO makes the tap ratio follow the poly and MIM corners in the same sense as the match term 20 log10 abs(1 + Γ), which is taken at the source's side of the 100 pF block, so the two cancel over the corners and no trim is needed. The schematic gives 18.495 dB for the tap ratio at tt, and the drawn pair gives 18.404 dB (`det_taps` bench of `signoff/det_pair.toml`, row tap_ratio, within 0.1 dB of the schematic). The constant Cmatch = +0.38 dB centres the whole error at the five corners. Compression at the detector levels is held within ±0.15 dB by an own row. At the crossing corners, with 20 mismatch samples at each of the three levels, the error is given in `doc/crossings.md`.
+The two detectors are matched nfet_01v8_lvt source followers in moderate inversion at 35 uA, each with a 2 pF filter, drawn as mirror images in `det_pair`. The input tap has 15 series and 1 shunt unit capacitor. The output tap has 2 series and 14 shunt units, and RO, a res_high_po resistor of about 3.1 kohm (twice the shunt units' reactance at 1 GHz), shunts it as well. RO makes the tap ratio follow the poly and MIM corners in the same sense as the match term 20 log10 abs(1 + Γ), which is taken at the source's side of the 100 pF block, so the two cancel over the corners and no trim is needed. The schematic gives 18.495 dB for the tap ratio at tt, and the drawn pair gives 18.404 dB (`det_taps` bench of `signoff/det_pair.toml`, row tap_ratio, within 0.1 dB of the schematic). The constant Cmatch = +0.38 dB centres the whole error at the five corners. Compression at the detector levels is held by the own row detector_compression. At the crossing corners, with 20 mismatch samples at each of the three levels, the error is given in `doc/crossings.md`.
 
 In bias mode ATEST_A carries a 1:1 copy of the reference current, with 0.9 V forced on the pin (`testmode` bench, own rows testmode_replica and testmode_open).
 
