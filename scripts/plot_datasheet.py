@@ -36,16 +36,17 @@ if missing:
 
 
 # The bounds that signoff printed for a row, as drawn on the plots
+ITEMS = {item["name"]: item for item in json.load(open(REPORT))["checks"]["spec"]["items"]}
+
+
 def bounds(row):
-    items = json.load(open(REPORT))["checks"]["spec"]["items"]
-    for item in items:
-        if item["name"] == row:
-            limit = re.search(r"\(([^)]*)\)", item["text"])
-            found = re.findall(r"at (least|most) ([-+0-9.eE]+)", limit[1]) if limit else []
-            if not found:
-                sys.exit(f"plot_datasheet: cannot read the limit of {row} in {REPORT}")
-            return [float(value) for _, value in found]
-    sys.exit(f"plot_datasheet: no row {row} in {REPORT}")
+    if row not in ITEMS:
+        sys.exit(f"plot_datasheet: no row {row} in {REPORT}")
+    limit = re.search(r"\(([^)]*)\)", ITEMS[row]["text"])
+    found = re.findall(r"at (least|most) ([-+0-9.eE]+)", limit[1]) if limit else []
+    if not found:
+        sys.exit(f"plot_datasheet: cannot read the limit of {row} in {REPORT}")
+    return [float(value) for _, value in found]
 
 
 # Gain and input match
@@ -88,8 +89,9 @@ figure, axis = plt.subplots(figsize=(6, 3.5))
 for corner in CORNERS:
     data = columns(NOISE.format(corner=corner))
     axis.plot([f / 1e9 for f in data[0]], data[1], label=corner)
-axis.plot([1.0] * len(bounds("noise_figure")), bounds("noise_figure"), marker="v", color="grey",
-          linestyle="none", label="limit, 1 GHz only")
+noise_limits = bounds("noise_figure")
+axis.plot([1.0] * len(noise_limits), noise_limits, marker="v", color="grey", linestyle="none",
+          label="limit, 1 GHz only")
 axis.set_xlabel("Frequency (GHz)")
 axis.set_ylabel("Noise figure, 290 K source (dB)")
 axis.grid(True, linewidth=0.3)
