@@ -22,6 +22,13 @@ module carrune #(
     // Bias replica into ATEST_A held at 0.9 V
     parameter real REPLICA_AMPS = 31.73e-6,
 
+    // Chain in low gain
+    // Until the low-gain chain is fitted from the transistors, these are the
+    // step's design value (10 dB on A1, 30 dB on A3) and not a fit.
+    parameter real A1_LOW = 7.692 / 3.1623,
+    parameter real A3_LOW = -60.35 / 31.623,
+    parameter real NOISE_DENSITY_LOW = 4.317e-10,
+
     // Sampling of rfin and the noise source
     parameter real SAMPLE_RATE_HZ = 16e9,
     parameter integer NOISE_SEED = 1
@@ -30,11 +37,15 @@ module carrune #(
     output real  rfout,
     input  wire  test_en,
     input  wire  test_sel,
+    input  wire  pd,
+    input  wire  gain_lo,
     output real  atest_a_volts,
     output real  atest_b_volts,
     output real  atest_a_amps,
     output logic atest_a_driven,
-    output logic atest_b_driven
+    output logic atest_b_driven,
+    output logic powered,
+    output logic low_gain
 );
 
   localparam real SAMPLE_PS = 1e12 / SAMPLE_RATE_HZ;
@@ -42,9 +53,12 @@ module carrune #(
   // Pins left open read low through the on-chip pull-downs
   pulldown (test_en);
   pulldown (test_sel);
+  pulldown (pd);
+  pulldown (gain_lo);
 
   // Mode decoder, the same RTL as the chip
   logic det_en, det_en_b, mux_det, mux_det_b, mux_bias, mux_bias_b;
+  logic bias_off, bias_off_b, step_lo, step_lo_b;
 
   carrune_ctrl ctrl (
       .test_en   (test_en),
@@ -54,16 +68,29 @@ module carrune #(
       .mux_det   (mux_det),
       .mux_det_b (mux_det_b),
       .mux_bias  (mux_bias),
-      .mux_bias_b(mux_bias_b)
+      .mux_bias_b(mux_bias_b),
+      .pd        (pd),
+      .gain_lo   (gain_lo),
+      .bias_off  (bias_off),
+      .bias_off_b(bias_off_b),
+      .step_lo   (step_lo),
+      .step_lo_b (step_lo_b)
   );
 
+  // Chain state
+  // In power-down every current stops, so RFOUT falls to 0 V through the mixer's
+  // load. An unknown select leaves the chain unknown, which reads as off.
+  assign powered  = (bias_off === 1'b0);
+  assign low_gain = (step_lo === 1'b1);
+
   // Input-referred noise, white up to half the sample rate
-  real noise_rms;
+  real noise_rms, noise_rms_low;
   integer noise_state;
   real noise;
 
   initial begin
     noise_rms   = NOISE_DENSITY * $sqrt(SAMPLE_RATE_HZ / 2.0);
+    noise_rms_low = NOISE_DENSITY_LOW * $sqrt(SAMPLE_RATE_HZ / 2.0);
     noise_state = NOISE_SEED;
     noise       = 0.0;
   end
@@ -84,10 +111,19 @@ module carrune #(
     settle     = SAMPLE_PS / DET_TAU_PS;
     #(SAMPLE_PS / 2.0);
     forever begin
-      noise      = noise_rms * $dist_normal(noise_state, 0, 1000000) / 1.0e6;
-      x          = rfin + noise;
-      signal_out = A1 * x + A3 * x * x * x;
-      rfout      = RFOUT_DC + signal_out;
+      noise      = $dist_normal(noise_state, 0, 1000000) / 1.0e6;
+      if (!powered) begin
+        signal_out = 0.0;
+        rfout      = 0.0;
+      end else if (low_gain) begin
+        x          = rfin + noise_rms_low * noise;
+        signal_out = A1_LOW * x + A3_LOW * x * x * x;
+        rfout      = RFOUT_DC + signal_out;
+      end else begin
+        x          = rfin + noise_rms * noise;
+        signal_out = A1 * x + A3 * x * x * x;
+        rfout      = RFOUT_DC + signal_out;
+      end
 
       tap_in  = TAP_IN * RFIN_RATIO * rfin;
       tap_out = TAP_OUT * signal_out;
