@@ -2,7 +2,7 @@
 
 * Chip, off-chip DC block and mixer load
 .include ../spice/carrune.spice
-xdut vdd 0 rfin rfout test_en test_sel atest_a atest_b carrune
+xdut vdd 0 rfin rfout test_en test_sel pd gain_lo atest_a atest_b carrune
 cblock port rfin 100p
 rmixer rfout 0 2k
 cmixer rfout 0 0.5p

@@ -5,7 +5,7 @@
 * Chip between two DC-blocked 50-ohm ports. The mixer's 2 kohm keeps its DC
 * path through a choke, so the operating point is that of the other benches.
 .include ../spice/carrune.spice
-xdut vdd 0 rfin rfout test_en test_sel atest_a atest_b carrune
+xdut vdd 0 rfin rfout test_en test_sel pd gain_lo atest_a atest_b carrune
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vport1 e1 0 dc 0 ac 1
 rport1 e1 p1 50

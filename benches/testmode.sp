@@ -19,12 +19,15 @@ rtest_sel drive_sel test_sel 1e12
 save all @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * Mode pins open: the decoder must sit in normal mode and both pins float
+* PD and GAIN_LO are left open by the harness, so all four pins are open here.
 tran 2n 8u
 meas tran iref find @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=8u
 meas tran idd avg i(vdd) from=7.5u to=8u
 meas tran det_en_v find v(xdut.det_en) at=8u
 meas tran mux_det_v find v(xdut.mux_det) at=8u
 meas tran mux_bias_v find v(xdut.mux_bias) at=8u
+meas tran bias_off_v find v(xdut.bias_off) at=8u
+meas tran step_lo_v find v(xdut.step_lo) at=8u
 meas tran leak_a find i(vforce_a) at=8u
 meas tran leak_b find i(vforce_b) at=8u
 let supply = v(k_vdd)[length(v(k_vdd)) - 1]
@@ -36,6 +39,12 @@ if mux_det_v gt enable_v
 end
 if mux_bias_v gt enable_v
   let enable_v = mux_bias_v
+end
+if bias_off_v gt enable_v
+  let enable_v = bias_off_v
+end
+if step_lo_v gt enable_v
+  let enable_v = step_lo_v
 end
 let open_normal = enable_v lt 0.1 * supply
 * The pin current is the force current less what the 10 Mohm meter takes

@@ -11,12 +11,14 @@
 
 * Every C below is a wire or pad estimate of the undrawn top level. The drawn
 * core brings its own wiring, MIM bottom plates and deep n-well from extraction.
-.subckt carrune VDD VSS RFIN RFOUT TEST_EN TEST_SEL ATEST_A ATEST_B
+.subckt carrune VDD VSS RFIN RFOUT TEST_EN TEST_SEL PD GAIN_LO ATEST_A ATEST_B
 xcore VDD_CORE VSS_CORE RFIN RFOUT INB IPB VBC VBF lna_core
-xbias VDD_AUX VSS_AUX INB VBC IPB VBF IREP IDET bias_beta
+xbias VDD_AUX VSS_AUX INB VBC IPB VBF IREP IDET BIAS_OFF BIAS_OFF_B bias_beta
 xdet VDD_AUX VSS_AUX RFIN RFOUT IDET DET_EN DET_EN_B DETIN DETOUT det_pair
-xmux VDD_AUX VSS_AUX TEST_EN TEST_SEL DETIN DETOUT IREP MUX_DET MUX_DET_B MUX_BIAS MUX_BIAS_B ATEST_A ATEST_B test_mux
-xctrl TEST_EN TEST_SEL DET_EN DET_EN_B MUX_DET MUX_DET_B MUX_BIAS MUX_BIAS_B VDD_AUX VSS_AUX carrune_ctrl
+xmux VDD_AUX VSS_AUX TEST_EN TEST_SEL PD GAIN_LO DETIN DETOUT IREP MUX_DET MUX_DET_B MUX_BIAS MUX_BIAS_B
++ ATEST_A ATEST_B test_mux
+xctrl TEST_EN TEST_SEL PD GAIN_LO DET_EN DET_EN_B MUX_DET MUX_DET_B MUX_BIAS MUX_BIAS_B
++ BIAS_OFF BIAS_OFF_B STEP_LO STEP_LO_B VDD_AUX VSS_AUX carrune_ctrl
 
 * Routes from the pads
 rvdd_core VDD VDD_CORE {r_core_vdd}
@@ -28,6 +30,8 @@ rvss_aux VSS VSS_AUX {r_aux_vss}
 cpad_rfin RFIN VSS 100f
 cpad_test_en TEST_EN VSS 100f
 cpad_test_sel TEST_SEL VSS 100f
+cpad_pd PD VSS 100f
+cpad_gain_lo GAIN_LO VSS 100f
 cpad_atest_a ATEST_A VSS 100f
 cpad_atest_b ATEST_B VSS 100f
 
@@ -58,4 +62,6 @@ cw_mux_det MUX_DET VSS 10f
 cw_mux_det_b MUX_DET_B VSS 10f
 cw_mux_bias MUX_BIAS VSS 10f
 cw_mux_bias_b MUX_BIAS_B VSS 10f
+cw_bias_off BIAS_OFF VSS 10f
+cw_bias_off_b BIAS_OFF_B VSS 10f
 .ends carrune

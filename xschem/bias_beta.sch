@@ -17,8 +17,8 @@ density ratio 8 across R1} 800 -325 0 0 0.2 0.2 {}
 T {7.2 kohm sets Iref. W 1.41 keeps
 the heads small} 800 -205 0 0 0.2 0.2 {}
 T {Start-up} 1200 -800 0 0 0.3 0.3 {}
-T {Always on, about 0.5 uA pulls SU up
-while the reference is off} 1500 -625 0 0 0.2 0.2 {}
+T {About 0.5 uA pulls SU up while the
+reference is off. Off in power-down} 1500 -625 0 0 0.2 0.2 {}
 T {Half of M1. Sinks 30 times what M7
 gives, so SU falls to a few mV} 1500 -325 0 0 0.2 0.2 {}
 T {Pulls VP down at power-up. Standard
@@ -105,8 +105,7 @@ N 1360 -720 1480 -720 {lab=VDD}
 N 1360 -720 1360 -630 {lab=VDD}
 N 1360 -600 1480 -600 {lab=VDD}
 N 1480 -720 1480 -600 {lab=VDD}
-N 1200 -600 1320 -600 {lab=VSS}
-N 1200 -600 1200 -80 {lab=VSS}
+N 1260 -600 1320 -600 {lab=BIAS_OFF}
 N 1360 -570 1360 -450 {lab=SU}
 N 1360 -450 1360 -330 {lab=SU}
 N 1360 -450 1800 -450 {lab=SU}
@@ -289,3 +288,79 @@ C {devices/opin.sym} 400 350 0 0 {name=p3 lab=INB}
 C {devices/iopin.sym} 1600 350 0 0 {name=p5 lab=IPB}
 C {devices/lab_pin.sym} 0 160 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 1200 720 0 0 {name=l14 lab=VSS}
+T {Power-down} 4800 -800 0 0 0.3 0.3 {}
+T {Lifts VP, so every PMOS mirror,
+IREP and IDET stop} 5080 -560 0 0 0.2 0.2 {}
+T {Lifts IPB, so MPB's gate follows
+through RPR} 5480 -560 0 0 0.2 0.2 {}
+T {VN and SU held low, so the
+reference and its start-up stay off} 4880 -200 0 0 0.2 0.2 {}
+T {INB, VBC and VBF to VSS. XN follows INB through RBN
+within 1 us, so MN1 and MN2 stop, and MF draws
+nothing from the mixer's load} 5480 -200 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 4800 -720 0 0 {name=p9 lab=BIAS_OFF}
+C {devices/ipin.sym} 4800 -680 0 0 {name=p10 lab=BIAS_OFF_B}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 -600 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 5020 -630 5020 -660 {lab=VDD}
+N 5020 -600 5060 -600 {lab=VDD}
+N 5020 -570 5020 -540 {lab=VP}
+N 4940 -600 4980 -600 {lab=BIAS_OFF_B}
+C {devices/lab_pin.sym} 5020 -660 0 0 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 5060 -600 0 1 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 5020 -540 0 0 {name=l42 lab=VP}
+C {devices/lab_pin.sym} 4940 -600 0 0 {name=l43 lab=BIAS_OFF_B}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -600 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 5420 -630 5420 -660 {lab=VDD}
+N 5420 -600 5460 -600 {lab=VDD}
+N 5420 -570 5420 -540 {lab=IPB}
+N 5340 -600 5380 -600 {lab=BIAS_OFF_B}
+C {devices/lab_pin.sym} 5420 -660 0 0 {name=l44 lab=VDD}
+C {devices/lab_pin.sym} 5460 -600 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 5420 -540 0 0 {name=l46 lab=IPB}
+C {devices/lab_pin.sym} 5340 -600 0 0 {name=l47 lab=BIAS_OFF_B}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -300 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 5020 -330 5020 -360 {lab=VN}
+N 5020 -300 5060 -300 {lab=VSS}
+N 5020 -270 5020 -240 {lab=VSS}
+N 4940 -300 4980 -300 {lab=BIAS_OFF}
+C {devices/lab_pin.sym} 5020 -360 0 0 {name=l48 lab=VN}
+C {devices/lab_pin.sym} 5060 -300 0 1 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 5020 -240 0 0 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 4940 -300 0 0 {name=l51 lab=BIAS_OFF}
+C {sky130_fd_pr/nfet_01v8.sym} 5240 -300 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 5260 -330 5260 -360 {lab=SU}
+N 5260 -300 5300 -300 {lab=VSS}
+N 5260 -270 5260 -240 {lab=VSS}
+N 5180 -300 5220 -300 {lab=BIAS_OFF}
+C {devices/lab_pin.sym} 5260 -360 0 0 {name=l52 lab=SU}
+C {devices/lab_pin.sym} 5300 -300 0 1 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 5260 -240 0 0 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 5180 -300 0 0 {name=l55 lab=BIAS_OFF}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 -300 0 0 {name=M24 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 5620 -330 5620 -360 {lab=INB}
+N 5620 -300 5660 -300 {lab=VSS}
+N 5620 -270 5620 -240 {lab=VSS}
+N 5540 -300 5580 -300 {lab=BIAS_OFF}
+C {devices/lab_pin.sym} 5620 -360 0 0 {name=l56 lab=INB}
+C {devices/lab_pin.sym} 5660 -300 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 5620 -240 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 5540 -300 0 0 {name=l59 lab=BIAS_OFF}
+C {sky130_fd_pr/nfet_01v8.sym} 5840 -300 0 0 {name=M26 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 5860 -330 5860 -360 {lab=VBC}
+N 5860 -300 5900 -300 {lab=VSS}
+N 5860 -270 5860 -240 {lab=VSS}
+N 5780 -300 5820 -300 {lab=BIAS_OFF}
+C {devices/lab_pin.sym} 5860 -360 0 0 {name=l60 lab=VBC}
+C {devices/lab_pin.sym} 5900 -300 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 5860 -240 0 0 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 5780 -300 0 0 {name=l63 lab=BIAS_OFF}
+C {sky130_fd_pr/nfet_01v8.sym} 6080 -300 0 0 {name=M27 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 6100 -330 6100 -360 {lab=VBF}
+N 6100 -300 6140 -300 {lab=VSS}
+N 6100 -270 6100 -240 {lab=VSS}
+N 6020 -300 6060 -300 {lab=BIAS_OFF}
+C {devices/lab_pin.sym} 6100 -360 0 0 {name=l64 lab=VBF}
+C {devices/lab_pin.sym} 6140 -300 0 1 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 6100 -240 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 6020 -300 0 0 {name=l67 lab=BIAS_OFF}
+C {devices/lab_pin.sym} 1260 -600 0 0 {name=l68 lab=BIAS_OFF}

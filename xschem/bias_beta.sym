@@ -35,5 +35,11 @@ T {IREP} 115 23 0 1 0.2 0.2 {}
 B 5 137.5 47.5 142.5 52.5 {name=IDET dir=out}
 L 7 140 50 120 50 {}
 T {IDET} 115 43 0 1 0.2 0.2 {}
+B 5 -142.5 -52.5 -137.5 -47.5 {name=BIAS_OFF dir=in}
+L 7 -140 -50 -120 -50 {}
+T {BIAS_OFF} -115 -57 0 0 0.2 0.2 {}
+B 5 -142.5 -32.5 -137.5 -27.5 {name=BIAS_OFF_B dir=in}
+L 7 -140 -30 -120 -30 {}
+T {BIAS_OFF_B} -115 -37 0 0 0.2 0.2 {}
 T {@symname} -100 -10 0 0 0.3 0.3 {}
 T {@name} -100 15 0 0 0.25 0.25 {}

@@ -7,7 +7,7 @@ E {}
 T {Pin pull-downs} 0 -900 0 0 0.3 0.3 {}
 T {About 95 kohm. An open pin reads low,
 a driven pin draws under 20 uA} 300 -655 0 0 0.2 0.2 {}
-T {Same as R1} 800 -655 0 0 0.2 0.2 {}
+T {R2 to R4 as R1} 760 -655 0 0 0.2 0.2 {}
 T {Input detector to ATEST_A} 1300 -900 0 0 0.3 0.3 {}
 T {Twice the NMOS width for an even
 on-resistance} 1840 -725 0 0 0.2 0.2 {}
@@ -115,3 +115,21 @@ C {devices/ipin.sym} 1400 160 0 0 {name=p10 lab=MUX_BIAS}
 C {devices/ipin.sym} 1400 -260 0 0 {name=p11 lab=MUX_BIAS_B}
 C {devices/iopin.sym} 2000 -550 0 0 {name=p12 lab=ATEST_A}
 C {devices/iopin.sym} 2000 530 0 0 {name=p13 lab=ATEST_B}
+N 0 -780 1000 -780 {lab=PD}
+N 1000 -780 1000 -670 {lab=PD}
+N 1000 -610 1000 -540 {lab=VSS}
+N 940 -640 980 -640 {lab=VSS}
+N 940 -640 940 -540 {lab=VSS}
+N 0 -860 1150 -860 {lab=GAIN_LO}
+N 1150 -860 1150 -670 {lab=GAIN_LO}
+N 1150 -610 1150 -540 {lab=VSS}
+N 1090 -640 1130 -640 {lab=VSS}
+N 1090 -640 1090 -540 {lab=VSS}
+N 700 -540 940 -540 {lab=VSS}
+N 940 -540 1000 -540 {lab=VSS}
+N 1000 -540 1090 -540 {lab=VSS}
+N 1090 -540 1150 -540 {lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 -640 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1150 -640 0 0 {name=R4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/ipin.sym} 0 -780 0 0 {name=p14 lab=PD}
+C {devices/ipin.sym} 0 -860 0 0 {name=p15 lab=GAIN_LO}

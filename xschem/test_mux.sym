@@ -23,6 +23,12 @@ T {TEST_EN} -115 -127 0 0 0.2 0.2 {}
 B 5 -142.5 -102.5 -137.5 -97.5 {name=TEST_SEL dir=in}
 L 7 -140 -100 -120 -100 {}
 T {TEST_SEL} -115 -107 0 0 0.2 0.2 {}
+B 5 -142.5 -82.5 -137.5 -77.5 {name=PD dir=in}
+L 7 -140 -80 -120 -80 {}
+T {PD} -115 -87 0 0 0.2 0.2 {}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=GAIN_LO dir=in}
+L 7 -140 -20 -120 -20 {}
+T {GAIN_LO} -115 -27 0 0 0.2 0.2 {}
 B 5 -142.5 -62.5 -137.5 -57.5 {name=DETIN dir=in}
 L 7 -140 -60 -120 -60 {}
 T {DETIN} -115 -67 0 0 0.2 0.2 {}
