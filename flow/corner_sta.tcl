@@ -33,7 +33,12 @@ if {![regexp {Found 0 unannotated drivers} $annotation]
     || ![regexp {Found 0 partially unannotated drivers} $annotation]} {
   error "corner_sta: parasitics incomplete: $annotation"
 }
-with_output_to_variable problems { check_setup -verbose }
+# The selects drive switches, not a capturing register, so they carry no output
+# delay and check_setup is asked for every other check.
+with_output_to_variable problems {
+  check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock \
+      -no_input_delay -loops -generated_clocks
+}
 if {[string trim $problems] ne ""} {
   error "corner_sta: check_setup: $problems"
 }
@@ -49,6 +54,43 @@ foreach port [all_outputs] {
 }
 puts "result setup_slack_ns [worst_slack -max]"
 puts "result hold_slack_ns [worst_slack -min]"
+
+# Split pin delay from complement skew
+# Each select must end exactly one pin-to-select path and one skew check.
+set outputs [lsort [lmap port [all_outputs] {get_full_name $port}]]
+foreach {min_max kind} {max path_delay min data_check} {
+  set ends [find_timing_paths -path_delay $min_max -group_path_count 1000 -endpoint_path_count 1]
+  set names {}
+  set worst ""
+  set extreme ""
+  foreach end $ends {
+    if {![$end is_$kind]} {
+      error "corner_sta: [get_full_name [$end pin]] ends a $min_max path that is no $kind"
+    }
+    lappend names [get_full_name [$end pin]]
+    set slack [sta::time_sta_ui [$end slack]]
+    if {$kind eq "path_delay"} {
+      set value [sta::time_sta_ui [$end data_arrival_time]]
+    } else {
+      set value [expr {-[sta::time_sta_ui [$end margin]] - $slack}]
+    }
+    if {$worst eq "" || $slack < $worst} {
+      set worst $slack
+    }
+    if {$extreme eq "" || $value > $extreme} {
+      set extreme $value
+    }
+  }
+  if {[lsort $names] ne $outputs} {
+    error "corner_sta: $kind ends at {[lsort $names]}, not at every select"
+  }
+  set figure($kind) $worst
+  set largest($kind) $extreme
+}
+puts "result pin_delay_slack_ns $figure(path_delay)"
+puts "result pin_delay_ns $largest(path_delay)"
+puts "result complement_skew_slack_ns $figure(data_check)"
+puts "result complement_skew_ns $largest(data_check)"
 
 # Count logic cells
 # Fill and tap cells are left out of the count and the area.

@@ -5,6 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set config [file join $root flow config.mk]
 set sdc [file join $root flow carrune_ctrl.sdc]
 set corner_script [file join $root flow corner_sta.tcl]
+set equivalence_script [file join $root flow equivalence.tcl]
+set mapped [file join $root build ctrl carrune_ctrl.json]
 
 proc say {message} {
   puts "flow: $message"
@@ -49,6 +51,15 @@ foreach tool {make openroad yosys klayout} {
 set makefile [file join $::env(FLOW_HOME) Makefile]
 if {![file isfile $makefile]} {
   fail "no stock flow Makefile in $::env(FLOW_HOME)"
+}
+set cell_liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+if {![file isfile $cell_liberty]} {
+  fail "Liberty file $cell_liberty is missing"
+}
+
+# Check the benches' mapped netlist
+if {![file isfile $mapped]} {
+  fail "$mapped is missing, build it with 'make build/ctrl/carrune_ctrl.json' (part of 'make netlists')"
 }
 
 # Pick the work folder
@@ -153,7 +164,9 @@ foreach corner {slow fast} {
   set channel [open $sta_log r]
   set text [read $channel]
   close $channel
-  foreach name {setup_slack_ns hold_slack_ns cell_count core_area_um2 design_area_um2} {
+  foreach name {setup_slack_ns hold_slack_ns pin_delay_slack_ns pin_delay_ns
+                complement_skew_slack_ns complement_skew_ns cell_count core_area_um2
+                design_area_um2} {
     if {![regexp -line "^result $name (\\S+)\$" $text -> value]} {
       fail "$sta_log gives no $name"
     }
@@ -161,15 +174,64 @@ foreach corner {slow fast} {
   }
   say [format "%s corner: setup slack %.3f ns, hold slack %.3f ns" $corner \
       $result($corner,setup_slack_ns) $result($corner,hold_slack_ns)]
+  say [format "%s corner: longest pin-to-select path %.3f ns, largest complement skew %.3f ns" \
+      $corner $result($corner,pin_delay_ns) $result($corner,complement_skew_ns)]
+}
+
+# Prove the routed netlist against the mapped one
+# The transistor benches simulate the mapped netlist, so every select of the
+# layout must compute the same function of the four pins.
+set routed [file join $setting(RESULTS_DIR) 6_final.v]
+if {![file isfile $routed]} {
+  fail "$routed is missing"
+}
+set equivalence_work [file join $work equivalence]
+file delete -force $equivalence_work
+file mkdir $equivalence_work
+set equivalence_log [file join $work equivalence.log]
+set ::env(EQUIV_LIBERTY) $cell_liberty
+set ::env(EQUIV_MAPPED) $mapped
+set ::env(EQUIV_ROUTED) $routed
+set ::env(EQUIV_WORK) $equivalence_work
+say "proving [file tail $routed] against [file tail $mapped]"
+set status [catch {exec yosys -q -l [file join $equivalence_work yosys.log] -c $equivalence_script \
+    >$equivalence_log 2>@1}]
+set channel [open $equivalence_log r]
+set text [read $channel]
+close $channel
+if {$status} {
+  fail "the equivalence check failed to run:\n[last_lines $equivalence_log 10]"
+}
+set verdicts [regexp -all -inline -line {^result output (\S+) (proven|differs)$} $text]
+if {![regexp -line {^result outputs ([0-9]+)$} $text -> outputs]
+    || ![regexp -line {^result mismatches ([0-9]+)$} $text -> mismatches]} {
+  fail "$equivalence_log gives no verdict"
+}
+set differing [lmap {line name verdict} $verdicts {
+  if {$verdict ne "differs"} continue
+  set name
+}]
+if {[llength $verdicts] / 3 != $outputs || [llength $differing] != $mismatches} {
+  fail "$equivalence_log does not give one verdict for every select"
+}
+if {$mismatches == 0} {
+  say "all $outputs selects proven equal"
+} else {
+  say "selects that differ: [join $differing {, }]"
 }
 
 # Report figures
 # Slack is the worse of the two corners. Cells and areas come from the one layout.
-set setup [expr {min($result(slow,setup_slack_ns), $result(fast,setup_slack_ns))}]
-set hold [expr {min($result(slow,hold_slack_ns), $result(fast,hold_slack_ns))}]
-puts [format "setup_slack_ns = %.4f" $setup]
-puts [format "hold_slack_ns = %.4f" $hold]
+foreach name {setup_slack_ns hold_slack_ns pin_delay_slack_ns complement_skew_slack_ns} {
+  puts [format "%s = %.4f" $name [expr {min($result(slow,$name), $result(fast,$name))}]]
+}
 puts "route_violations = $violations"
+puts "equivalence_mismatches = $mismatches"
 puts [format "cell_count = %d" $result(slow,cell_count)]
 puts [format "core_area_um2 = %.2f" $result(slow,core_area_um2)]
 puts [format "design_area_um2 = %.2f" $result(slow,design_area_um2)]
+
+# Fail on a disproved select
+if {$mismatches > 0} {
+  fail "the routed netlist differs from $mapped in $mismatches of $outputs selects"
+}
