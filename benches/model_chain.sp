@@ -35,10 +35,11 @@ let noise_density = inoise_spectrum / 2
 print noise_density
 
 * Single-tone sweep, each level a transient from the operating point
-* The fundamental is read over 35 to 40 ns, as in the compression bench.
+* The fundamental is read over 35 to 40 ns, as in the compression bench. The levels
+* from -24 dBm up run in model_sweep.sp, side by side with this deck.
 save v(rfout)
 echo "# available power per level (dBm), RFOUT fundamental amplitude (V)" > chain_sweep.txt
-foreach level -40 -36 -33 -30 -28 -26 -24 -22 -20 -18 -16 -14
+foreach level -40 -36 -33 -30 -28 -26
   let amplitude = 2 * sqrt(0.1 * 10^($level / 10))
   alter @vsrc[sin] = [ 0 $&amplitude 1e9 0 ]
   tran 5p 40n

@@ -85,12 +85,33 @@ set init [open [file join $folder .spiceinit] w]
 puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
 close $init
 
-# Run the transistor blocks
+# Run the transistor blocks side by side
+# Each deck is one single-threaded ngspice. The chain's sweep is split between
+# model_chain and model_sweep, so that the three decks take about equal times.
 cd $folder
-foreach deck {model_chain model_detectors} {
+set runs {}
+foreach deck {model_chain model_sweep model_detectors} {
     file copy -force [file join $root benches $deck.sp] $deck.sp
-    run_logged $folder $deck.log ngspice -b $deck.sp
+    puts "fit_model: running ngspice -b $deck.sp"
+    if {[catch {open "|ngspice -b $deck.sp >& $deck.log" w} channel]} {
+        fail "ngspice could not start for $deck.sp ($channel)"
+    }
+    lappend runs $deck $channel
 }
+foreach {deck channel} $runs {
+    if {[catch {close $channel} message]} {
+        fail "ngspice failed on $deck.sp ($message), see [file join $folder $deck.log]"
+    }
+    puts "fit_model: $deck.sp finished"
+}
+
+# Join the two halves of the chain sweep
+set upper [guarded {model_fit::read_rows chain_sweep_upper.txt 2}]
+set sweep_file [open chain_sweep.txt a]
+foreach row $upper {
+    puts $sweep_file [join $row " "]
+}
+close $sweep_file
 set chain [guarded {model_fit::read_figures model_chain.log}]
 set detectors [guarded {model_fit::read_figures model_detectors.log}]
 
