@@ -137,7 +137,7 @@ datasheet:
 # The detector runs are by far the longest, so they are started first, one job for
 # each of the twelve corners, and the shorter benches fill the jobs as they end.
 CROSSINGS_CONFIG := benches/crossings.toml
-CROSSING_BENCHES := tone ac noise p1db detector stability startup testmode
+CROSSING_BENCHES := tone ac noise p1db detector stability startup testmode powerdown wakeup
 CROSSING_FIRST := detector
 CROSSING_DETECTOR := --samples 20 --at pin_dbm=-30,-26,-22
 CROSSING_JOBS := 12

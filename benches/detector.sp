@@ -5,13 +5,19 @@
 
 * Tap ratio kin/kout of the detector pair at 1 GHz and tt, and the fixed match constant, in dB
 .param tap_ratio_db=18.495
-.param match_db=0.38
+.param match_db=0.28
 
 .include harness.spice
 
-* KLU takes 15% off the 20 ps tone transient, with the same figures as the
-* default solver to the digits printed
+* KLU gave the same figures as the default solver to the digits printed, in
+* 15% less time (default tolerances, 20 ps step)
 .option klu
+
+* Tighten the Newton tolerances
+* The tone shifts the detector outputs by 0.2 to 1.5 mV on nodes near 0.64 V, and
+* the default reltol of 1e-3 lets each Newton solution stop up to 0.6 mV short, so
+* the figure would move with the step (doc/notes/detector-bench-tolerance.md).
+.option reltol=1e-5 vntol=1e-9
 
 * Supply ramp, tester drives on the mode pins (detector mode), quiet 50-ohm port
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -55,19 +61,11 @@ alter @vtest_en[pwl] = [ 0 $&supply 1 $&supply ]
 * The detectors follow within 0.3 us, and the tone moves the input stage's bias
 * with a time constant of about 0.3 us (XN behind RBN, whose CX the inverter
 * multiplies), so the figure still creeps down after the detectors have settled.
-* At 1.0 us it reads high by 0.011 and 0.015 dB at -30 dBm and by 0.005 and
-* 0.009 dB at -22 dBm, at tt and ss_cold, against its value at 2 to 3 us; a
-* 1.5 us dwell reads within 0.003 dB for half as much time again. The figure
-* reads low against a 2.5 ps step, by 0.16 dB at -30 dBm and 0.05 dB at -22 dBm
-* at tt and by 0.09 dB at -30 dBm at ss_cold (1.5 us dwell). The cause is the
-* default reltol of 1e-3, not the step: the shifts are a fraction of a
-* millivolt on nodes near 0.64 V, where each Newton solution may stop 0.6 mV
-* short. With reltol at 1e-5 and vntol at 1 nV the shifts agree to four digits
-* between 20 and 40 ps, and the figure reads 0.19 dB above this deck's at tt
-* and -30 dBm (doc/notes/detector-bench-tolerance.md).
+* At 1.0 us it reads within 0.015 dB of its value at 2 to 3 us. At these
+* tolerances the figure agrees within 0.01 dB from a 10 to a 50 ps step.
 let amplitude = 2 * sqrt(0.1 * 10^(pin / 10))
 alter @vsrc[sin] = [ 0 $&amplitude 1e9 0 ]
-tran 20p 1.0u
+tran 40p 1.0u
 meas tran in_tone avg v(atest_a) from=0.9u to=1.0u
 meas tran out_tone avg v(atest_b) from=0.9u to=1.0u
 let phase = 2 * pi * 1e9 * time

@@ -23,7 +23,7 @@ module model_tb #(
 
   // Tester constants of the detector formula
   localparam real TAP_RATIO_DB = 18.495;
-  localparam real MATCH_DB = 0.38;
+  localparam real MATCH_DB = 0.28;
 
   real rfin, rfout, rfout_quiet;
   real atest_a_volts, atest_b_volts, atest_a_amps;

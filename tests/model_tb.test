@@ -43,9 +43,9 @@ test iip3 "IIP3 5.23 dBm to 0.05 dB through the intercept proc" -body {
 } -result 1
 
 # The known-answer model's taps are the unit ratios (17.50 dB) with equal detectors, so the
-# formula's 18.495 dB tap ratio and 0.38 dB match constant add 1.37 dB to its gain.
+# formula's 18.495 dB tap ratio and 0.28 dB match constant add 1.28 dB to its gain.
 test detector "tester's formula gives the gain plus its constants over the unit ratio" -body {
-    near [dict get $figures model_detector_gain_db] 21.37 0.05
+    near [dict get $figures model_detector_gain_db] 21.28 0.05
 } -result 1
 
 set failed $::tcltest::numTests(Failed)

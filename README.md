@@ -61,20 +61,25 @@ Rows that are not met would stand in `signoff/pending`, which `make test` prints
 | VDD, VSS | supply | 1.71 to 1.89 V, one domain for analog and logic |
 | RFIN | input | from the 50-ohm source through an off-chip 100 pF block, DC about 0.84 V |
 | RFOUT | output | to the mixer, DC-coupled, 0.64 to 0.72 V over the corners and mismatch |
-| TEST_EN, TEST_SEL | input | mode pins with on-chip pull-downs (about 95 kohm), so open pins give normal mode |
+| TEST_EN, TEST_SEL | input | test-mode pins with on-chip pull-downs (about 95 kohm), so open pins give normal mode |
+| PD | input | power-down, with the same pull-down |
+| GAIN_LO | input | gain step, with the same pull-down (decoded, no gain-step circuit yet) |
 | ATEST_A, ATEST_B | analog output | test outputs, open in normal mode |
 
-| TEST_EN | TEST_SEL | Mode | ATEST_A | ATEST_B |
-|---|---|---|---|---|
-| 0 | x | normal | open | open |
-| 1 | 0 | detector | input detector | output detector |
-| 1 | 1 | bias | reference current replica (force 0.9 V) | open |
+| PD | TEST_EN | TEST_SEL | GAIN_LO | Mode | ATEST_A | ATEST_B |
+|---|---|---|---|---|---|---|
+| 0 | 0 | x | x | normal | open | open |
+| 0 | 1 | 0 | x | detector | input detector | output detector |
+| 0 | 1 | 1 | x | bias | reference current replica (force 0.9 V) | open |
+| 1 | x | x | x | power-down | open | open |
+
+An open pin reads 0. In power-down every bias node is switched to a rail, so every current of the IP stops, the start-up included. RFOUT then sits at VSS through the mixer's load and both test pins are open. PD overrides the test pins. GAIN_LO asserts the gain-step selects STEP_LO and STEP_LO_B in every mode but power-down, but no circuit uses them yet, so the gain does not change (see `signoff/pending`).
 
 In detector mode you read both pins once with no tone and once with a 1 GHz tone of -30 to -22 dBm, and the gain is
 
     G = 20 log10(kin/kout) + 10 log10((Vout,tone - Vout,0) / (Vin,tone - Vin,0)) + Cmatch
 
-with 20 log10(kin/kout) = 18.495 dB (taps of 15/16 and 2/16 unit capacitors, the output tap shunted by about 3.1 kohm) and Cmatch = +0.38 dB. Both readings are taken once the detectors have settled (see the datasheet's production test).
+with 20 log10(kin/kout) = 18.495 dB (taps of 15/16 and 2/16 unit capacitors, the output tap shunted by about 3.1 kohm) and Cmatch = +0.28 dB. Both readings are taken once the detectors have settled (see the datasheet's production test).
 
 ## Tools
 
@@ -110,7 +115,7 @@ These targets are not part of CI:
 | `rtl/`, `scripts/` | mode logic `carrune_ctrl`, its Yosys mapping to sky130_fd_sc_hd, the SPICE generator, the logic bench's runner, the crossing page and results table writers (which format signoff's own verdicts) and the plot scripts |
 | `model/` | the real-number SystemVerilog model `carrune` and its per-corner fit `fit_model.tcl` |
 | `flow/` | the OpenROAD flow of carrune_ctrl: design settings, SDC, the run script and the per-corner timing |
-| `benches/` | ngspice decks: `tone`, `ac`, `noise`, `p1db`, `detector`, `stability`, `startup`, `power`, `testmode`, `noise_pad`, `routes` (the core's current with ten times its ground route), the core's `core`, the detector pair's `det_taps`, `devices` (core devices by name, run with `--schematic`), `twotone` and the model fit's `model_chain` and `model_detectors`; Icarus testbenches `model_tb`, `logic_tb` and `reset_tb`; `crossings.toml`, the crossing corners with their own detector row |
+| `benches/` | ngspice decks: `tone`, `ac`, `noise`, `p1db`, `detector`, `stability`, `startup`, `power`, `testmode`, `powerdown` (the current in power-down), `wakeup` (wake-up and shut-down), `noise_pad`, `routes` (the core's current with ten times its ground route), the core's `core`, the detector pair's `det_taps`, `devices` (core devices by name, run with `--schematic`), `twotone` and the model fit's `model_chain`, `model_sweep` and `model_detectors`; Icarus testbenches `model_tb`, `logic_tb` and `reset_tb`; `crossings.toml`, the crossing corners with their own detector row |
 | `tcl/` | the sweep reader, the P1dB measurement of the `p1db` bench, the IIP3 measurement of the `twotone` bench (`make iip3`) and of the model, and the model's fits |
 | `tests/` | tcltest of the measurement procs and the model testbench, their cases, and the planted faults (`startup_pullup_gate` and `mpb_leg_width` in the bias schematic, `ctrl_decode_slip` in the mode logic, `mf_pwell_untied` in the layout script) |
 | `signoff/` | the configurations of the whole circuit (kind models) and of the drawn core and detector pair (kind analog), their locked limits and the pending list |

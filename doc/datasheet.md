@@ -13,7 +13,9 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.7
 | VDD, VSS | supply | 1.71 to 1.89 V, one domain for analog and logic |
 | RFIN | input | from the 50-ohm source through an off-chip 100 pF block, DC 0.75 to 0.89 V over the corners |
 | RFOUT | output | to the mixer (2 kohm in parallel with 0.5 pF), DC-coupled, 0.66 to 0.72 V |
-| TEST_EN, TEST_SEL | input | mode pins with on-chip pull-downs (about 95 kohm), so open pins give normal mode |
+| TEST_EN, TEST_SEL | input | test-mode pins with on-chip pull-downs (about 95 kohm), so open pins give normal mode |
+| PD | input | power-down, with the same pull-down |
+| GAIN_LO | input | gain step, with the same pull-down (decoded, no gain-step circuit yet) |
 | ATEST_A, ATEST_B | analog output | test outputs, open in normal mode |
 
 ## Modes

@@ -27,4 +27,4 @@ The detector figure is then within 0.01 dB from 10 to 50 ps, and reltol at 1e-4 
 
 The tight deck spans -0.493 to +0.685 dB, centred on +0.096 dB, so Cmatch would be restated to about +0.28 dB. The error then depends less on the level than it did, and the compression row reads -0.060 to +0.020 dB.
 
-**What stands.** The bench in CI keeps the default tolerances and the 20 ps step. Its figure is 0.05 to 0.19 dB below the tight-tolerance one, by an amount that depends on level and corner. Cmatch (+0.38 dB) was centred on the default deck, so the tester's error as the bench prints it carries that bias. Moving the bench to the tight tolerances at 40 ps would make it more accurate and about a quarter faster, but it moves every detector figure, so Cmatch has to be restated from the five corners and the crossings (`make crossings`, about two hours here) rerun with it. That change is not made yet, and it is listed in `signoff/pending`.
+**Fix.** The detector bench now runs at reltol 1e-5 and vntol 1 nV with a 40 ps step and the 1.0 us dwell, and Cmatch is restated to +0.28 dB. Run by `signoff sim signoff/carrune.toml detector --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 6` on the commit that made the change (six samples at each of the three levels, extracted core and detector pair), the detector-derived gain less the .ac gain spans -0.565 dB (ff_hot) to +0.579 dB (ss_cold), and the compression row -0.059 to +0.022 dB. The crossing page (`doc/crossings.md`) was made with the default deck and Cmatch +0.38 dB, and has not been rerun with the tight deck.
