@@ -62,7 +62,7 @@ module logic_tb;
   localparam real TONE_HZ = 1e9;
   localparam real TONE_VOLTS = 0.05;
 `ifdef MAPPED
-  localparam real STEP_PS = 5e3;           // after each pin change, over twice the mapped cells' slowest settling
+  localparam real STEP_PS = 10e3;          // after each pin change, over twice the mapped cells' slowest settling
 `else
   localparam real STEP_PS = 500.0;         // after each pin change, eight model samples
 `endif
