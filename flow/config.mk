@@ -29,6 +29,13 @@ export PLACE_DENSITY = 0.5
 # 0.8 ns edges on the selects, so a plain buffer is named.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
+# Delay cells
+# Flattened names join with an underscore, as in scripts/ctrl_synth.ys, so that
+# the routed delay cells can be matched by name to those the benches simulate.
+# The hook marks them dont_touch before the floorplan's unbuffering.
+export SYNTH_HIER_SEPARATOR = _
+export PRE_FLOORPLAN_TCL = $(CTRL_FLOW_DIR)/keep_delays.tcl
+
 # Clock tree
 # The decoder has no clock net. CTS then warns (CTS-0082, CTS-0083) and passes the
 # placement on, and set_propagated_clock warns about the virtual strobe (STA-0450).

@@ -185,6 +185,33 @@ set routed [file join $setting(RESULTS_DIR) 6_final.v]
 if {![file isfile $routed]} {
   fail "$routed is missing"
 }
+
+# Check that every delay cell is routed
+# The equivalence proof sees a delay cell as a wire, so a layout that lost one
+# would still prove equal. Both netlists join hierarchical names with an
+# underscore, so each delay cell of the mapped netlist is looked up by name.
+set delay_cell sky130_fd_sc_hd__dlygate4sd3_1
+set channel [open $mapped r]
+set mapped_delays [lmap {match name} [regexp -all -inline \
+    "\"(\[^\"\]+)\": \\{\\s*\"hide_name\": \[01\],\\s*\"type\": \"$delay_cell\"" [read $channel]] {set name}]
+close $channel
+set channel [open $routed r]
+set routed_delays [lmap {match name} [regexp -all -inline -line \
+    "^\\s*$delay_cell\\s+\\\\?(\\S+)\\s*\\(" [read $channel]] {set name}]
+close $channel
+if {[llength $mapped_delays] == 0} {
+  fail "[file tail $mapped] has no $delay_cell"
+}
+set lost [lmap name $mapped_delays {
+  if {$name in $routed_delays} continue
+  set name
+}]
+if {[llength $lost] > 0} {
+  fail "[file tail $routed] lacks the delay cells [join $lost {, }]"
+}
+say "all [llength $mapped_delays] delay cells of [file tail $mapped] routed,\
+    [expr {[llength $routed_delays] - [llength $mapped_delays]}] more added by the flow"
+
 set equivalence_work [file join $work equivalence]
 file delete -force $equivalence_work
 file mkdir $equivalence_work
