@@ -3,7 +3,9 @@
 // Self-checking around the model. scripts/logic_bench.tcl runs it twice: once on
 // the RTL decoder inside the model, and once with MAPPED defined, where the model's
 // carrune_ctrl is the netlist mapped to sky130_fd_sc_hd, simulated with the kit's
-// cell models and the Liberty delays of an SDF file named by +sdf=PATH.
+// cell models and the Liberty delays of an SDF file named by +sdf=PATH. With
+// ROUTED defined as well, the netlist is the flow's routed one and its SDF holds
+// the delays of one timing corner, which can be slow enough to need a longer step.
 //
 // Pin states: driven low, driven high, released (open, read low through the
 // on-chip pull-down) and unknown (X, a level the decoder cannot be sure of).
@@ -61,7 +63,9 @@ module logic_tb;
   localparam real PI = 3.14159265358979;
   localparam real TONE_HZ = 1e9;
   localparam real TONE_VOLTS = 0.05;
-`ifdef MAPPED
+`ifdef ROUTED
+  localparam real STEP_PS = 20e3;          // after each pin change, twice the flow's 10 ns pin-to-select bound
+`elsif MAPPED
   localparam real STEP_PS = 10e3;          // after each pin change, over twice the mapped cells' slowest settling
 `else
   localparam real STEP_PS = 500.0;         // after each pin change, eight model samples

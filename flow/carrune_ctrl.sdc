@@ -22,24 +22,42 @@ set_load 0.05 [all_outputs]
 # mux and detector selects are read 10 us after a change and share the bound.
 set_max_delay 10 -from [all_inputs] -to [all_outputs]
 
-# Select to complement
-# While mux_bias and mux_bias_b are both high, the bias gate's nfet and the clamp
-# short ATEST_A (0.9 V from the tester) to VSS with 0.4 to 0.85 mA over the
-# corners. A skew of at most 1 ns keeps the charge under 1 pC, or 0.1 V on the
-# voltmeter's 10 pF, which the tester restores long before a reading. Every pair
-# is held to the same bound, and a margin of -1 ns in both orders lets either
-# select lead by up to 1 ns.
-foreach name {det_en mux_det mux_bias bias_off step_lo} {
-  set select [get_ports $name]
-  set complement [get_ports ${name}_b]
-  set_data_check -rise_from $select -fall_to $complement -hold -1
-  set_data_check -fall_from $select -rise_to $complement -hold -1
-  set_data_check -rise_from $complement -fall_to $select -hold -1
-  set_data_check -fall_from $complement -rise_to $select -hold -1
+# Break before make
+# Each pair turns one output on only through its kept delay cell and the other
+# off through the undelayed enable, so the path through the delay cell must
+# outlast the undelayed arc. A data check between the two ports cannot time this,
+# because it compares every path to each port, including arcs that cannot cause
+# the edge. Each delay cell's path is timed from its own input instead. The bound
+# is the longest undelayed arc from an enable to a port at the fast corner, where
+# every gap is smallest (0.33 ns on the routed layout with the 5% derate). The
+# complement's fall through the delay cell is timed as well, which only makes the
+# check more pessimistic.
+# The -probe option keeps the pin-to-select paths through each delay cell timed,
+# which a plain -from on an internal pin would cut there. The stock flow's
+# write_sdc drops the option, so its later repair steps do not see those paths.
+# They are timed in full from this file at both corners after routing.
+# A name that matches no pin would only be warned about and drop its check, so
+# it stops here.
+set pair_gap 0.40
+foreach pair {detector_pair detin_pair irep_pair power_pair step_pair} {
+  set delay_input [get_pins ${pair}_hold_gate/A]
+  if {[llength $delay_input] != 1} {
+    error "carrune_ctrl.sdc: no delay cell ${pair}_hold_gate"
+  }
+  set_min_delay -probe $pair_gap -from $delay_input
 }
 
-# Compare both selects on one edge
-# OpenSTA takes the hold side of a data check from the data of the next strobe.
-# The outputs carry no other hold check, so a hold multiplier of -1 on them moves
-# it back onto the edge that launched both selects.
-set_multicycle_path -1 -hold -to [all_outputs]
+# ATEST_A interlock
+# Each request is delayed twice before it can enable its gate, and this must take
+# longer than the other ATEST_A pair takes to turn its gate fully off, which is
+# when its complement rises through its delay cell. The bound is the longest path
+# from the pins to such a complement at the fast corner (0.96 ns on the routed
+# layout with the 5% derate). Both sides are timed from any pin, which is
+# pessimistic, because the pin that starts the shortest interlock path need not
+# start the longest turn-off.
+set interlock_gap 1.00
+set request_inputs [get_pins {detect_first_gate/A bias_first_gate/A}]
+if {[llength $request_inputs] != 2} {
+  error "carrune_ctrl.sdc: the request delay cells are missing"
+}
+set_min_delay $interlock_gap -from [all_inputs] -through $request_inputs

@@ -1,7 +1,7 @@
 # carrune_ctrl corner timing
 
 # Check inputs
-foreach name {STA_LIBERTY STA_RESULTS STA_SDC} {
+foreach name {STA_LIBERTY STA_RESULTS STA_SDC STA_SDF} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     error "corner_sta: $name is not set"
   }
@@ -55,42 +55,41 @@ foreach port [all_outputs] {
 puts "result setup_slack_ns [worst_slack -max]"
 puts "result hold_slack_ns [worst_slack -min]"
 
-# Split pin delay from complement skew
-# Each select must end exactly one pin-to-select path and one skew check.
+# Split pin delay from break before make
+# Each select must end exactly one pin-to-select path and one minimum-delay path.
 set outputs [lsort [lmap port [all_outputs] {get_full_name $port}]]
-foreach {min_max kind} {max path_delay min data_check} {
+foreach min_max {max min} {
   set ends [find_timing_paths -path_delay $min_max -group_path_count 1000 -endpoint_path_count 1]
   set names {}
   set worst ""
   set extreme ""
   foreach end $ends {
-    if {![$end is_$kind]} {
-      error "corner_sta: [get_full_name [$end pin]] ends a $min_max path that is no $kind"
+    if {![$end is_path_delay]} {
+      error "corner_sta: [get_full_name [$end pin]] ends a $min_max path that is no path delay"
     }
     lappend names [get_full_name [$end pin]]
     set slack [sta::time_sta_ui [$end slack]]
-    if {$kind eq "path_delay"} {
-      set value [sta::time_sta_ui [$end data_arrival_time]]
-    } else {
-      set value [expr {-[sta::time_sta_ui [$end margin]] - $slack}]
-    }
+    set arrival [sta::time_sta_ui [$end data_arrival_time]]
     if {$worst eq "" || $slack < $worst} {
       set worst $slack
     }
-    if {$extreme eq "" || $value > $extreme} {
-      set extreme $value
+    if {$extreme eq "" || ($min_max eq "max" ? $arrival > $extreme : $arrival < $extreme)} {
+      set extreme $arrival
     }
   }
   if {[lsort $names] ne $outputs} {
-    error "corner_sta: $kind ends at {[lsort $names]}, not at every select"
+    error "corner_sta: $min_max path delays end at {[lsort $names]}, not at every select"
   }
-  set figure($kind) $worst
-  set largest($kind) $extreme
+  set figure($min_max) $worst
+  set extreme_arrival($min_max) $extreme
 }
-puts "result pin_delay_slack_ns $figure(path_delay)"
-puts "result pin_delay_ns $largest(path_delay)"
-puts "result complement_skew_slack_ns $figure(data_check)"
-puts "result complement_skew_ns $largest(data_check)"
+puts "result pin_delay_slack_ns $figure(max)"
+puts "result pin_delay_ns $extreme_arrival(max)"
+puts "result shortest_delayed_path_ns $extreme_arrival(min)"
+
+# Write delays for the routed logic bench
+# write_sdf leaves out the timing derate, so the file holds the corner's own delays.
+write_sdf -divider . -digits 4 -include_typ -no_timestamp $::env(STA_SDF)
 
 # Count logic cells
 # Fill and tap cells are left out of the count and the area.

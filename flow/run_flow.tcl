@@ -6,6 +6,7 @@ set config [file join $root flow config.mk]
 set sdc [file join $root flow carrune_ctrl.sdc]
 set corner_script [file join $root flow corner_sta.tcl]
 set equivalence_script [file join $root flow equivalence.tcl]
+set logic_bench [file join $root scripts logic_bench.tcl]
 set mapped [file join $root build ctrl carrune_ctrl.json]
 
 proc say {message} {
@@ -156,6 +157,9 @@ foreach corner {slow fast} {
   set key [string toupper $corner]_LIB_FILES
   set ::env(STA_LIBERTY) $setting($key)
   set sta_log [file join $work sta_$corner.log]
+  set sdf($corner) [file join $work routed_$corner.sdf]
+  set ::env(STA_SDF) $sdf($corner)
+  file delete $sdf($corner)
   say "timing the $corner corner ([file tail [lindex $setting($key) 0]])"
   set status [catch {exec openroad -no_init -exit $corner_script >$sta_log 2>@1}]
   if {$status} {
@@ -165,8 +169,7 @@ foreach corner {slow fast} {
   set text [read $channel]
   close $channel
   foreach name {setup_slack_ns hold_slack_ns pin_delay_slack_ns pin_delay_ns
-                complement_skew_slack_ns complement_skew_ns cell_count core_area_um2
-                design_area_um2} {
+                shortest_delayed_path_ns cell_count core_area_um2 design_area_um2} {
     if {![regexp -line "^result $name (\\S+)\$" $text -> value]} {
       fail "$sta_log gives no $name"
     }
@@ -174,8 +177,11 @@ foreach corner {slow fast} {
   }
   say [format "%s corner: setup slack %.3f ns, hold slack %.3f ns" $corner \
       $result($corner,setup_slack_ns) $result($corner,hold_slack_ns)]
-  say [format "%s corner: longest pin-to-select path %.3f ns, largest complement skew %.3f ns" \
-      $corner $result($corner,pin_delay_ns) $result($corner,complement_skew_ns)]
+  say [format "%s corner: longest pin-to-select path %.3f ns, shortest path from a delay cell %.3f ns" \
+      $corner $result($corner,pin_delay_ns) $result($corner,shortest_delayed_path_ns)]
+  if {![file isfile $sdf($corner)]} {
+    fail "timing of the $corner corner wrote no $sdf($corner)"
+  }
 }
 
 # Prove the routed netlist against the mapped one
@@ -247,13 +253,51 @@ if {$mismatches == 0} {
   say "selects that differ: [join $differing {, }]"
 }
 
+# Simulate the routed netlist at each corner
+# The logic bench watches every select pair on the routed cells with the delays
+# that OpenSTA worked out from the layout's parasitics. A count is the sum over
+# both corners.
+set bench_counts {failures unknowns conflicts overlaps}
+foreach name $bench_counts {
+  set routed_count($name) 0
+}
+foreach corner {slow fast} {
+  set bench_work [file join $work logic_$corner]
+  set bench_log [file join $work logic_$corner.log]
+  say "running the logic bench on [file tail $routed] at the $corner corner (log $bench_log)"
+  set begun [clock seconds]
+  set ::env(SIGNOFF_DIR) $bench_work
+  set status [catch {exec [info nameofexecutable] $logic_bench --netlist $routed --sdf $sdf($corner) \
+      >$bench_log 2>@1}]
+  if {$status} {
+    fail "the logic bench failed at the $corner corner:\n[last_lines $bench_log 10]"
+  }
+  set channel [open $bench_log r]
+  set text [read $channel]
+  close $channel
+  foreach name $bench_counts {
+    set lines [regexp -all -line -inline "^netlist_$name = (\[0-9\]+)\$" $text]
+    if {[llength $lines] != 2} {
+      fail "$bench_log does not give netlist_$name once"
+    }
+    set count($corner,$name) [lindex $lines 1]
+    incr routed_count($name) $count($corner,$name)
+  }
+  say [format "%s corner: %d failures, %d unknowns, %d conflicts, %d overlaps in %d s" $corner \
+      $count($corner,failures) $count($corner,unknowns) $count($corner,conflicts) \
+      $count($corner,overlaps) [expr {[clock seconds] - $begun}]]
+}
+
 # Report figures
 # Slack is the worse of the two corners. Cells and areas come from the one layout.
-foreach name {setup_slack_ns hold_slack_ns pin_delay_slack_ns complement_skew_slack_ns} {
+foreach name {setup_slack_ns hold_slack_ns pin_delay_slack_ns} {
   puts [format "%s = %.4f" $name [expr {min($result(slow,$name), $result(fast,$name))}]]
 }
 puts "route_violations = $violations"
 puts "equivalence_mismatches = $mismatches"
+foreach name $bench_counts {
+  puts "routed_$name = $routed_count($name)"
+}
 puts [format "cell_count = %d" $result(slow,cell_count)]
 puts [format "core_area_um2 = %.2f" $result(slow,core_area_um2)]
 puts [format "design_area_um2 = %.2f" $result(slow,design_area_um2)]

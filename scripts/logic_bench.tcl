@@ -12,6 +12,10 @@
 #   mapped_overlaps                                      of the mapped run
 #   reset_unknowns                                       of the reset test
 # benches/logic_tb.sv says what each count holds.
+#
+# With --netlist FILE --sdf FILE it runs only the gate-level bench, on that netlist
+# with the delays of that SDF file (the flow's routed netlist at one corner), and
+# prints netlist_failures, netlist_unknowns, netlist_conflicts and netlist_overlaps.
 
 proc fail {message} {
     puts stderr "logic_bench: error: $message"
@@ -109,6 +113,81 @@ proc run_bench {description log_path names bad_patterns args} {
     return $values
 }
 
+# Make an SDF file readable by Icarus and check that it times every cell
+# OpenSTA leaves the typical value out of the header's voltage, process and
+# temperature, which Icarus reads as an error, so the typical takes the minimum.
+# Fill, tap, decap and diode cells have no timing arc and need no delay.
+proc prepare_sdf {source target netlist} {
+    set sdf_text [read_text $source]
+    set sdf_text [regsub -all {\((VOLTAGE|TEMPERATURE) ([-0-9.]+)::([-0-9.]+)\)} $sdf_text {(\1 \2:\2:\3)}]
+    set sdf_text [regsub -all {\(PROCESS "([^"]*)::([^"]*)"\)} $sdf_text {(PROCESS "\1:\1:\2")}]
+    write_text $target $sdf_text
+    set instances [regexp -all -inline {\m(sky130_fd_sc_hd__\w+)\s+\\?(\S+)\s*\(} [read_text $netlist]]
+    if {[llength $instances] == 0} {
+        fail "$netlist holds no sky130_fd_sc_hd cell"
+    }
+    set timed 0
+    foreach {match cell name} $instances {
+        if {[regexp {__(fill|tapvpwrvgnd|decap|diode)} $cell]} {
+            continue
+        }
+        set at [string first "(INSTANCE $name)" $sdf_text]
+        set end [string first "(CELL" $sdf_text [expr {$at + 1}]]
+        if {$end < 0} {
+            set end [string length $sdf_text]
+        }
+        if {$at < 0 || [string first "(IOPATH" [string range $sdf_text $at $end]] < 0} {
+            fail "$source gives no delay for $cell $name"
+        }
+        incr timed
+    }
+    return $timed
+}
+
+# Compile and run the logic bench on a netlist with its delays
+# The kit's files are libraries, so that only the cells in use are elaborated: one
+# unused cell's timing model does not compile in Icarus.
+proc run_gate_level {description name netlist sdf defines} {
+    global work cell_models counts
+    set image [file join $work logic_tb_$name.vvp]
+    set library_args {}
+    foreach path $cell_models {
+        lappend library_args -l $path
+    }
+    run_logged "compiling benches/logic_tb.sv on $description" [file join $work logic_tb_${name}_compile.log] \
+        iverilog -g2012 -gspecify -ginterconnect {*}[lmap define $defines {string cat -D $define}] \
+        -o $image benches/logic_tb.sv model/carrune.sv $netlist {*}$library_args
+    set begun [clock milliseconds]
+    set values [run_bench "running logic_tb on $description" \
+        [file join $work logic_tb_$name.log] $counts {{SDF (ERROR|WARNING)} {^Error}} \
+        vvp -n $image +sdf=$sdf]
+    report "logic_tb on $description took [expr {([clock milliseconds] - $begun) / 1000}] s"
+    return $values
+}
+
+# Read options
+set netlist ""
+set netlist_sdf ""
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        --netlist - --sdf {
+            if {[llength $arguments] == 0} {
+                fail "$option needs a file"
+            }
+            set arguments [lassign $arguments value]
+            set [expr {$option eq "--netlist" ? "netlist" : "netlist_sdf"}] [file normalize $value]
+        }
+        default {
+            fail "unknown option '$option'"
+        }
+    }
+}
+if {($netlist eq "") != ($netlist_sdf eq "")} {
+    fail "--netlist and --sdf must be given together"
+}
+
 # Locate project and run folder
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
@@ -139,6 +218,30 @@ foreach path [concat $cell_models [list $liberty]] {
         fail "cell library file $path is missing"
     }
 }
+set counts {failures unknowns conflicts overlaps}
+
+# Run the given netlist alone
+if {$netlist ne ""} {
+    foreach path [list model/carrune.sv benches/logic_tb.sv $netlist $netlist_sdf] {
+        if {![file readable $path]} {
+            fail "$path is missing"
+        }
+    }
+    if {![regexp {module carrune_ctrl\s*\(} [read_text $netlist]]} {
+        fail "$netlist holds no carrune_ctrl module"
+    }
+    set sdf [file join $work [file rootname [file tail $netlist_sdf]]_icarus.sdf]
+    set timed [prepare_sdf $netlist_sdf $sdf $netlist]
+    report "[file tail $netlist_sdf] times all $timed cells of [file tail $netlist]"
+    set netlist_counts [run_gate_level "[file tail $netlist] with [file tail $netlist_sdf]" netlist \
+        $netlist $sdf {MAPPED ROUTED}]
+    report "finished in [expr {([clock milliseconds] - $started) / 1000}] s"
+    foreach name $counts {
+        puts "netlist_$name = [dict get $netlist_counts $name]"
+    }
+    exit 0
+}
+
 set constraints flow/carrune_ctrl.sdc
 set sources [list model/carrune.sv rtl/carrune_ctrl.sv benches/logic_tb.sv benches/reset_tb.sv $constraints]
 foreach path $sources {
@@ -184,6 +287,7 @@ write_text $sta_script [join [list \
     "read_liberty {$liberty}" \
     "read_verilog {$mapped_verilog}" \
     "link_design carrune_ctrl" \
+    "suppress_msg 1554" \
     "read_sdc {[file join $root $constraints]}" \
     "set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X \[all_inputs\]" \
     "write_sdf -divider . -digits 4 -include_typ -no_timestamp {$sdf}" \
@@ -198,25 +302,10 @@ if {[regexp -line {^(Error|Warning).*} [read_text [file join $work sdf.log]] pro
     fail "OpenSTA: $problem"
 }
 
-# OpenSTA leaves the typical value out of the header's voltage, process and
-# temperature, which Icarus reads as an error, so the typical takes the minimum.
-set sdf_text [read_text $sdf]
-set sdf_text [regsub -all {\((VOLTAGE|TEMPERATURE) ([-0-9.]+)::([-0-9.]+)\)} $sdf_text {(\1 \2:\2:\3)}]
-set sdf_text [regsub -all {\(PROCESS "([^"]*)::([^"]*)"\)} $sdf_text {(PROCESS "\1:\1:\2")}]
-write_text $sdf $sdf_text
-foreach {match cell name} $instances {
-    set at [string first "(INSTANCE $name)" $sdf_text]
-    set end [string first "(CELL" $sdf_text [expr {$at + 1}]]
-    if {$end < 0} {
-        set end [string length $sdf_text]
-    }
-    if {$at < 0 || [string first "(IOPATH" [string range $sdf_text $at $end]] < 0} {
-        fail "$sdf gives no delay for $cell $name"
-    }
-}
+set timed [prepare_sdf $sdf $sdf $mapped_verilog]
+report "[file tail $sdf] times all $timed cells"
 
 # Compile and run logic bench on the RTL
-set counts {failures unknowns conflicts overlaps}
 set logic_image [file join $work logic_tb.vvp]
 run_logged "compiling benches/logic_tb.sv on the RTL decoder" [file join $work logic_tb_compile.log] \
     iverilog -g2012 -o $logic_image benches/logic_tb.sv model/carrune.sv rtl/carrune_ctrl.sv
@@ -225,22 +314,8 @@ set rtl_counts [run_bench "running logic_tb on the RTL decoder" [file join $work
     $counts {} vvp -n $logic_image]
 report "logic_tb on the RTL took [expr {([clock milliseconds] - $begun) / 1000}] s"
 
-# Compile and run logic bench on the mapped netlist
-# The kit's files are libraries, so that only the cells in use are elaborated: one
-# unused cell's timing model does not compile in Icarus.
-set mapped_image [file join $work logic_tb_mapped.vvp]
-set library_args {}
-foreach path $cell_models {
-    lappend library_args -l $path
-}
-run_logged "compiling benches/logic_tb.sv on the mapped decoder" [file join $work logic_tb_mapped_compile.log] \
-    iverilog -g2012 -gspecify -ginterconnect -DMAPPED -o $mapped_image \
-    benches/logic_tb.sv model/carrune.sv $mapped_verilog {*}$library_args
-set begun [clock milliseconds]
-set mapped_counts [run_bench "running logic_tb on the mapped decoder with its delays" \
-    [file join $work logic_tb_mapped.log] $counts {{SDF (ERROR|WARNING)} {^Error}} \
-    vvp -n $mapped_image +sdf=$sdf]
-report "logic_tb on the mapped decoder took [expr {([clock milliseconds] - $begun) / 1000}] s"
+# Run logic bench on the mapped netlist
+set mapped_counts [run_gate_level "the mapped decoder with its delays" mapped $mapped_verilog $sdf {MAPPED}]
 
 # Compile and run reset test
 set reset_image [file join $work reset_tb.vvp]
