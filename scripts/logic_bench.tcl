@@ -280,7 +280,10 @@ report "mapped decoder has [expr {[llength $instances] / 3}] cells"
 
 # Work out cell delays
 # OpenSTA times the mapped cells with the tt Liberty file, the output loads of the
-# flow's constraints, and a buf_2 driving every input pin.
+# flow's constraints, and a buf_2 driving every input pin. OpenSTA warns
+# (STA-1554) that the delay cell inputs of the flow's minimum-delay checks are no
+# startpoints, although it times those checks from them, so the warning is
+# suppressed to keep the log's other warnings fatal.
 set sdf [file join $work carrune_ctrl_mapped.sdf]
 set sta_script [file join $work sdf.tcl]
 write_text $sta_script [join [list \

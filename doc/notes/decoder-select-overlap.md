@@ -30,13 +30,46 @@ From these delays each break-before-make gap is about 0.9 ns at tt. The longest 
 
 The logic bench counts no conflict and no overlap on the mapped cells. The hazard definitions in `benches/logic_tb.sv` are kept as they were.
 
-## Flow skew check
+## Flow timing checks
 
-The flow's skew check in `flow/carrune_ctrl.sdc` still holds each select within 1 ns of its complement in both orders, and the decoder does not meet it. A data check between a select and its complement is not a good measure of this decoder, because OpenSTA compares the earliest arrival of one port with the latest arrival of the other over every path, whatever the pin change.
+A data check between a select and its complement is not a good measure of this decoder, because OpenSTA compares the earliest arrival of one port with the latest arrival of the other over every path, whatever the pin change. The AND and NOR of each pair have an arc from the undelayed enable, which OpenSTA times for the select's rise although the select can only rise through the delayed input. The enable of an interlocked pair also rises either through the direct request or through the other request's two delays, and these differ by more than the pair's gap. With the 1 ns skew checks of the earlier constraints, the flow's hold repair inserted 21 further delay cells, which brought the slow corner's longest pin-to-select path to 9.75 ns of its 10 ns bound and still left a skew slack of -5.3 ns.
 
-- The AND and NOR of each pair have an arc from the undelayed enable. OpenSTA times the select's rise through it, although the select can only rise through the delayed input.
-- The enable of an interlocked pair rises through the direct request (from normal mode) or through the other request's two delays (from the other mode), and these differ by 1.3 ns at tt.
+`flow/carrune_ctrl.sdc` therefore times the order of each pair as a minimum delay that starts at the input of the pair's own delay cell, so the enable's arrival window drops out. The interlock is timed from the pins through the first delay cell of each request. The bounds are taken from the routed layout at the fast corner with the 5% derate, where every gap is smallest.
 
-With margin 0 in the harmful order only, OpenSTA gives a worst slack of -3.40 ns (slow), -1.62 ns (tt) and -1.06 ns (fast) on the mapped netlist. When the undelayed-enable arcs of the AND and NOR are disabled, which only makes the check more pessimistic, bias_off and step_lo meet the check at every corner (+0.15 ns or more) and the three interlocked pairs still fail (-0.56 ns fast, -1.08 ns tt, -2.34 ns slow), because the enable's arrival window is wider than the pair's margin. With the 1 ns checks left in place, the flow's hold repair inserts 21 further delay cells to meet them, which brings the slow corner's longest pin-to-select path to 9.75 ns of its 10 ns bound and still leaves a skew slack of -5.3 ns.
+| Check | Paths | Bound | Basis at the fast corner |
+|---|---|---|---|
+| Pin to select | every pin to every select | at most 10 ns | 1% of the 1 us settling allowed after PD and GAIN_LO |
+| Break before make | input of each pair's delay cell to its two ports | at least 0.40 ns | longest undelayed arc from an enable to a port, 0.33 ns |
+| Interlock | every pin through the first delay cell of each request | at least 1.00 ns | longest path from the pins to an ATEST_A complement through its delay cell, 0.96 ns |
 
-The row flow_skew stays open until the skew check is restated for this decoder.
+The flow's `hold_slack_ns` is the worst slack of the two minimum-delay checks over both corners, so it turns negative if a delay cell loses its delay. The slow corner is held to the same bounds, which it meets with about 1 ns to spare. Because the checks are met, the CTS step's hold repair adds no cell. Note that the stock flow's `write_sdc` drops the `-probe` option of the break-before-make check, so the later repair steps see the pin-to-select paths through the pair delay cells as cut. `flow/corner_sta.tcl` reads the constraints from `flow/carrune_ctrl.sdc` and times those paths in full.
+
+## Routed logic bench
+
+After the corner timing, the flow writes an SDF file from the routed design and its parasitics at each corner and runs the logic bench on `6_final.v` with it (`tclsh scripts/logic_bench.tcl --netlist FILE --sdf FILE`). OpenSTA's `write_sdf` leaves out the timing derate, so the SDF files hold the underated corner delays. A uniform derate would only stretch the time axis of the simulation. The routed runs step every 20 ns, twice the pin-to-select bound, because the slowest settling at the slow corner is 5.4 ns. Each of `routed_failures`, `routed_unknowns`, `routed_conflicts` and `routed_overlaps` is the sum over the two corners.
+
+| Figure | Value | Bound |
+|---|---|---|
+| setup_slack_ns | 4.25 ns | at least 0 |
+| hold_slack_ns | 0.085 ns | at least 0 |
+| pin_delay_slack_ns | 4.25 ns | at least 0 |
+| routed_conflicts | 0 | 0 |
+| routed_overlaps | 0 | 0 |
+| equivalence_mismatches | 0 | 0 |
+
+The longest pin-to-select path is 5.75 ns at the slow corner and 1.93 ns at the fast corner. The worst hold slack is that of the interlock check at the fast corner.
+
+## Failing cases
+
+Each figure was made to fail on copies of the routed results. Delay cells were swapped in the database and the netlist, a bound was raised in a copy of the constraints, or a delay was raised in a copy of an SDF file.
+
+| Change | hold_slack_ns | Routed bench |
+|---|---|---|
+| detin_pair delay cell replaced by buf_1 | -0.177 ns | no hazard at either corner |
+| both second request delay cells replaced by buf_1 | -0.211 ns | no hazard at either corner |
+| all four request delay cells replaced by buf_1 | -0.504 ns | 1060 overlaps at each corner |
+| pair bound raised to 0.60 ns | -0.087 ns | not run |
+| interlock bound raised to 1.20 ns | -0.115 ns | not run |
+| mux_det port buffer slowed to 3 ns in the fast SDF | not run | 265 conflicts and 530 overlaps |
+
+The simulation needs a larger loss of delay than the timing checks before it counts a hazard, because the AND onto a select rises more slowly than the NOR onto its complement falls, and because one request delay and the pair's own delay already outlast the other pair's turn-off. The timing checks are the more pessimistic of the two, and both are kept.
