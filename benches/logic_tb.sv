@@ -1,60 +1,4 @@
 // Carrune test-mode logic bench
-//
-// Self-checking around the model. scripts/logic_bench.tcl runs it twice: once on
-// the RTL decoder inside the model, and once with MAPPED defined, where the model's
-// carrune_ctrl is the netlist mapped to sky130_fd_sc_hd, simulated with the kit's
-// cell models and the Liberty delays of an SDF file named by +sdf=PATH. With
-// ROUTED defined as well, the netlist is the flow's routed one and its SDF holds
-// the delays of one timing corner, which can be slow enough to need a longer step.
-//
-// Pin states: driven low, driven high, released (open, read low through the
-// on-chip pull-down) and unknown (X, a level the decoder cannot be sure of).
-// What the bench expects of an output is the mode table's value for every level
-// the pins can take: a released pin reads low, an unknown pin may be low or high.
-// Where all of these give one value, the output must have it (an unknown TEST_EN
-// in power-down must still leave every select off). Where they differ, the output
-// must be X, so that an unknown pin never gives a defined select that is wrong for
-// one of its levels.
-//
-// Groups, each change followed by STEP_PS of settling and then every check:
-//   power-up with every pin open;
-//   single-pin changes: an Euler walk over the 256 states of the four pins at four
-//   levels that takes every pair of successive single-pin changes from every state
-//   once (36865 changes), so every change from every state, and every path of two
-//   changes between modes (bias mode to normal through detector mode, say);
-//   all pins at once: every ordered pair of the 81 states without X (6481 changes);
-//   detector levels under a 1 GHz tone, at full and low gain, around bias mode and
-//   power-down.
-// The checks cover the ten decoder outputs, the model's powered, low_gain and
-// driven flags, the replica current on ATEST_A, the detectors' quiet levels and
-// RFOUT (see check_outputs).
-//
-// Hazards are watched all the time, including during every transition, and count
-// when they last for a positive time (the RTL's zero-delay races within one time
-// step do not count; with the SDF delays, mapped races do).
-//   conflict: mux_det and mux_bias both 1, so ATEST_A sees the input detector and
-//     the bias replica at once. ATEST_B has a single source (DETOUT), so it cannot
-//     see two.
-//   overlaps, select and complement in the direction that harms the devices they
-//   drive (xschem/test_mux.sch, xschem/det_pair.sch):
-//     mux_bias 1 with mux_bias_b 1: XM5 and the clamp XM7 both on, which shorts
-//       ATEST_A (forced to 0.9 V in bias mode) to VSS.
-//     mux_bias 0 with mux_bias_b 0 while the DETIN gate conducts: the PMOS XM6 alone
-//       puts IREP onto ATEST_A, which the input detector is driving.
-//     mux_det equal to mux_det_b (either direction, NMOS XM1 or PMOS XM2 alone on)
-//       while the IREP gate conducts: DETIN onto ATEST_A while the replica is on it.
-//       The gate has no clamp, so neither direction harms anything by itself.
-//     det_en 1 with det_en_b 1: the detectors' sinks MNI and MNO on while MCI and MCO
-//       still tie DETIN and DETOUT to the mirror gate VN, so the 35 uA sinks draw on
-//       the mirror's own reference. The other direction only turns the sinks and the
-//       precharge off together for a moment.
-//     bias_off 1 with bias_off_b 1: the NMOS pull-downs on the bias cell's nodes on
-//       while the PMOS mirror, its gate not yet pulled up, still feeds them, a path
-//       from VDD to VSS. The other direction only stops the bias for a moment.
-//     step_lo 1 with step_lo_b 1: taken to be like mux_bias until the gain-step
-//       switches are drawn.
-//   A gate conducts when its NMOS gate is 1 or its PMOS gate is 0; an X select is
-//   not counted as on by these watches (the value checks judge X).
 
 `timescale 1ps / 1fs
 
@@ -334,6 +278,10 @@ module logic_tb;
     return {!step, step, !off, off, !bias, bias, !detect, detect, !detect, detect};
   endfunction
 
+  // An open pin reads low and an unknown pin may be low or high. An unknown TEST_EN
+  // in power-down must still leave every select off, and where the levels of the
+  // unknown pins disagree the output must be X, so that an unknown pin never gives
+  // a defined select that is wrong for one of its levels.
   // Expected outputs of a pin state: the table's value where every level of the
   // unknown pins agrees, X where they do not
   function automatic logic [OUTPUTS-1:0] expected_outputs(input int state);
@@ -449,6 +397,28 @@ module logic_tb;
   endtask
 
   // Hazard watches
+  // A hazard counts when it lasts for a positive time, so the RTL's zero-delay
+  // races within one time step do not count, and races of the mapped cells do.
+  // conflict: mux_det and mux_bias both 1, so ATEST_A sees the input detector and
+  //   the bias replica at once. ATEST_B has one source (DETOUT).
+  // Overlaps of a select and its complement, in the direction that harms the
+  // devices they drive (xschem/test_mux.sch, xschem/det_pair.sch):
+  //   mux_bias and mux_bias_b both 1: XM5 and the clamp XM7 both on, which shorts
+  //     ATEST_A (forced to 0.9 V in bias mode) to VSS.
+  //   mux_bias and mux_bias_b both 0 while the DETIN gate conducts: the PMOS XM6
+  //     alone puts IREP onto ATEST_A, which the input detector is driving.
+  //   mux_det equal to mux_det_b while the IREP gate conducts: DETIN onto ATEST_A
+  //     while the replica is on it. The gate has no clamp, so neither direction
+  //     harms anything by itself.
+  //   det_en and det_en_b both 1: the detectors' sinks MNI and MNO on while MCI and
+  //     MCO still tie DETIN and DETOUT to the mirror gate VN, so the 35 uA sinks
+  //     draw on the mirror's own reference.
+  //   bias_off and bias_off_b both 1: the NMOS pull-downs on the bias cell's nodes
+  //     on while the PMOS mirror, its gate not yet pulled up, still feeds them.
+  //   step_lo and step_lo_b both 1: taken to be like mux_bias until the gain-step
+  //     switches exist.
+  // A gate conducts when its NMOS gate is 1 or its PMOS gate is 0. An X select is
+  // not counted as on here, since the value checks judge X.
   localparam int HAZARDS = 7;
   localparam int CONFLICT = 0;
 
