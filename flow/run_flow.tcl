@@ -261,35 +261,44 @@ set bench_counts {failures unknowns conflicts overlaps}
 foreach name $bench_counts {
   set routed_count($name) 0
 }
+# Start both corners side by side, one simulator each
 foreach corner {slow fast} {
   set bench_work [file join $work logic_$corner]
-  set bench_log [file join $work logic_$corner.log]
-  say "running the logic bench on [file tail $routed] at the $corner corner (log $bench_log)"
-  set begun [clock seconds]
+  set bench_log($corner) [file join $work logic_$corner.log]
+  say "running the logic bench on [file tail $routed] at the $corner corner (log $bench_log($corner))"
   set ::env(SIGNOFF_DIR) $bench_work
-  set status [catch {exec [info nameofexecutable] $logic_bench --netlist $routed --sdf $sdf($corner) \
-      >$bench_log 2>@1}]
-  if {$status} {
-    fail "the logic bench failed at the $corner corner:\n[last_lines $bench_log 10]"
+  if {[catch {open "|[list [info nameofexecutable] $logic_bench --netlist $routed --sdf $sdf($corner)] >& $bench_log($corner)" w} bench($corner)]} {
+    fail "the logic bench could not start at the $corner corner: $bench($corner)"
   }
-  set channel [open $bench_log r]
+}
+set begun [clock seconds]
+foreach corner {slow fast} {
+  set bench_log_file $bench_log($corner)
+  if {[catch {close $bench($corner)}]} {
+    fail "the logic bench failed at the $corner corner:\n[last_lines $bench_log_file 10]"
+  }
+}
+foreach corner {slow fast} {
+  set log_file $bench_log($corner)
+  set channel [open $log_file r]
   set text [read $channel]
   close $channel
   foreach name $bench_counts {
     set lines [regexp -all -line -inline "^netlist_$name = (\[0-9\]+)\$" $text]
     if {[llength $lines] != 2} {
-      fail "$bench_log does not give netlist_$name once"
+      fail "$log_file does not give netlist_$name once"
     }
     set count($corner,$name) [lindex $lines 1]
     incr routed_count($name) $count($corner,$name)
   }
-  say [format "%s corner: %d failures, %d unknowns, %d conflicts, %d overlaps in %d s" $corner \
+  say [format "%s corner: %d failures, %d unknowns, %d conflicts, %d overlaps" $corner \
       $count($corner,failures) $count($corner,unknowns) $count($corner,conflicts) \
-      $count($corner,overlaps) [expr {[clock seconds] - $begun}]]
+      $count($corner,overlaps)]
 }
 
 # Report figures
 # Slack is the worse of the two corners. Cells and areas come from the one layout.
+say "both corners simulated in [expr {[clock seconds] - $begun}] s"
 foreach name {setup_slack_ns hold_slack_ns pin_delay_slack_ns} {
   puts [format "%s = %.4f" $name [expr {min($result(slow,$name), $result(fast,$name))}]]
 }
