@@ -48,7 +48,7 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit b4b0cb8 
 
 All three configurations end in SIGNOFF PASS, and every row of the specification is met. `signoff/pending` holds two rows of the project's own, the CI time and the detector bench's tolerance, both described below. Both stretch rows are met: the noise figure at tt is 2.92 dB, and the model's IIP3 is at least -0.64 dBm at every corner. The noise figure's worst corner is ss_hot, 3.81 dB in the worst of six mismatch samples. The fast corners draw 11.3 to 12.4 mA and are held by rows of their own (see `doc/design_review.rst`, F3). The whole circuit's rows use the capacitance-only extraction, which reads about 0.3 dB more gain than the RC extraction of the core's own rows (`doc/datasheet.md`, margins). The detector bench runs at ngspice's default Newton tolerance, which reads the detector-derived gain 0.19 dB low at tt and -30 dBm (`doc/notes/detector-bench-tolerance.md`). At the twelve crossing corners the detector-derived gain less the .ac gain stays within -0.61 to +0.69 dB over 20 samples at each level (`doc/crossings.md`, commit 6b89551). The transistors' own two-tone IIP3 (`make iip3`) is 0.8 to 1.9 dB below the model's (`doc/iip3.md`).
 
-Four planted faults are caught: a start-up slip in the bias schematic (`startup_pullup_gate`, by tone_iref, the reference current read from the tone bench's supply ramp), a bias mirror width entered per finger (`mpb_leg_width`, by iip3 through the model), a decode slip in carrune_ctrl (`ctrl_decode_slip`, by logic_bench) and MF's p-well left untied in the core's layout (`mf_pwell_untied`, by LVS in `signoff/lna_core.toml`).
+Five planted faults are caught: a start-up slip in the bias schematic (`startup_pullup_gate`, the start-up pull-up's gate on VDD, by tone_iref, the reference current read from the tone bench's supply ramp), the power-down pull-up of the mirror gate labelled VN instead of VP (`pd_pullup_label`, by pd_current), a bias mirror width entered per finger (`mpb_leg_width`, by iip3 through the model), a decode slip in carrune_ctrl (`ctrl_decode_slip`, by logic_bench) and MF's p-well left untied in the core's layout (`mf_pwell_untied`, by LVS in `signoff/lna_core.toml`).
 
 `make crossings` runs the benches at the twelve corners that the five locked ones leave out, the detector bench with 20 mismatch samples at each of three levels (`doc/crossings.md`), and `make iip3` the transistors' two-tone test of the extracted core (`doc/iip3.md`). Neither runs in CI.
 
@@ -95,8 +95,8 @@ On a fresh machine these two commands do all the set-up and run everything:
 These targets are not part of CI:
 
     make model       # fits the real-number model at tt and runs it in Icarus
-    make logic       # the logic bench and the reset test of carrune_ctrl
-    make flow        # the stock OpenROAD flow on carrune_ctrl, with slack and route violations
+    make logic       # the logic bench and the reset test of carrune_ctrl, on the RTL and the mapped cells
+    make flow        # the stock OpenROAD flow on carrune_ctrl, its timing, equivalence proof and routed logic bench
     make datasheet   # writes the results table of doc/datasheet.md from the last signoff runs' report.json and values.csv
     make layout      # draws the core and the detector pair in Magic and extracts them with parallel fingers merged
     make crossings   # the benches at the crossing corners, written to doc/crossings.md from signoff's row lines
@@ -114,10 +114,10 @@ These targets are not part of CI:
 | `layout/` | `lna_core.tcl` and `det_pair.tcl`, the Magic scripts that draw the core and the detector pair, and their merged extractions `lna_core_extract.tcl` and `det_pair_extract.tcl` |
 | `rtl/`, `scripts/` | mode logic `carrune_ctrl`, its Yosys mapping to sky130_fd_sc_hd, the SPICE generator, the logic bench's runner, the crossing page and results table writers (which format signoff's own verdicts) and the plot scripts |
 | `model/` | the real-number SystemVerilog model `carrune` and its per-corner fit `fit_model.tcl` |
-| `flow/` | the OpenROAD flow of carrune_ctrl: design settings, SDC, the run script and the per-corner timing |
+| `flow/` | the OpenROAD flow of carrune_ctrl: design settings, SDC, the run script, the per-corner timing, the delay cells kept through the flow and the equivalence proof against the mapped netlist |
 | `benches/` | ngspice decks: `tone`, `ac`, `noise`, `p1db`, `detector`, `stability`, `startup`, `power`, `testmode`, `powerdown` (the current in power-down), `wakeup` (wake-up and shut-down), `noise_pad`, `routes` (the core's current with ten times its ground route), the core's `core`, the detector pair's `det_taps`, `devices` (core devices by name, run with `--schematic`), `twotone` and the model fit's `model_chain`, `model_sweep` and `model_detectors`; Icarus testbenches `model_tb`, `logic_tb` and `reset_tb`; `crossings.toml`, the crossing corners with their own detector row |
 | `tcl/` | the sweep reader, the P1dB measurement of the `p1db` bench, the IIP3 measurement of the `twotone` bench (`make iip3`) and of the model, and the model's fits |
-| `tests/` | tcltest of the measurement procs and the model testbench, their cases, and the planted faults (`startup_pullup_gate` and `mpb_leg_width` in the bias schematic, `ctrl_decode_slip` in the mode logic, `mf_pwell_untied` in the layout script) |
+| `tests/` | tcltest of the measurement procs and the model testbench, their cases, and the planted faults (`startup_pullup_gate`, `pd_pullup_label` and `mpb_leg_width` in the bias schematic, `ctrl_decode_slip` in the mode logic, `mf_pwell_untied` in the layout script) |
 | `signoff/` | the configurations of the whole circuit (kind models) and of the drawn core and detector pair (kind analog), their locked limits and the pending list |
 
 `scripts/plot_datasheet.py` and `scripts/plot_layout.py` draw the plots of `doc/plots/` (`make plots`). They need matplotlib and KLayout's Python module and are not part of CI.

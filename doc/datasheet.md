@@ -246,23 +246,18 @@ The gain agreement is that of the cubic's intercept, fitted on transient reading
 
 You can fit and run the model at tt with `make model`.
 
-## Test-mode logic
+## Mode logic
 
-`carrune_ctrl` is checked by two Icarus testbenches around the model (`make logic`, bench `logic`):
+`carrune_ctrl` decodes the four pins into break-before-make select pairs. Each pair is the AND and the NOR of its enable and a copy of it delayed by a kit delay cell (sky130_fd_sc_hd__dlygate4sd3_1), so a select rises one delay after its enable and its complement one delay after the enable falls, and the two are never both high. The two gates onto ATEST_A are interlocked through twice-delayed requests, so one is fully off before the other turns on. `doc/notes/decoder-select-overlap.md` gives the delays and the timing checks.
 
-- `benches/logic_tb.sv` drives TEST_EN and TEST_SEL low, high and open through all 72 changes between the nine pin states. After each change it checks the six selects and what reaches ATEST_A and ATEST_B: both pins open in normal mode, the quiet detector levels in detector mode, the replica on ATEST_A with ATEST_B open in bias mode, and, with a 1 GHz tone, detector levels that follow the square law through the tap ratios within 2% of the shift. The run made 740 checks with no failure.
-- `benches/reset_tb.sv` powers up the model and the mapped sky130_fd_sc_hd netlist of carrune_ctrl with both pins open, so only the pull-downs act, and counts unknown outputs. It found none.
+The logic is checked by two Icarus testbenches around the model (`make logic`, bench `logic`):
 
-The same RTL goes through the stock OpenROAD flow on sky130hd (`flow/run_flow.tcl`, `make flow`, bench `flow`). The SDC times the decoder against a virtual tester strobe of 1 us, with the pins arriving up to 100 ns after it and 500 ns kept for the test mux and the voltmeters' 10 pF to settle. Each corner is timed alone with a 5% derate.
+- `benches/logic_tb.sv` drives the four pins low, high, open and X. It walks every pair of successive single-pin changes from each of the 256 pin states (36865 changes), then every ordered pair of the 81 states without X changed at once, and the detector levels under a 1 GHz tone. After each change it checks the ten selects, the model's flags, the replica current and the detector levels against the mode table, and it watches all the time for two selects onto ATEST_A at once and for a select overlapping its complement in the direction that would short a switch. An X pin must give X wherever the pin's levels would give different selects. It runs whole on the RTL and on the mapped sky130_fd_sc_hd netlist with the tt Liberty delays.
+- `benches/reset_tb.sv` powers up the RTL, the model and the mapped netlist with every pin open, so only the pull-downs act, and counts unknown outputs.
 
-| Figure | Value |
-|---|---|
-| Cells (fill and tap cells not counted) | 12 |
-| Cell area | 62.6 um^2 |
-| Core area (die 50 x 50 um, set by the power grid's least height) | 1489 um^2 |
-| Worst setup slack, ss_100C_1v60 and ff_n40C_1v95 | 398.9 ns |
-| Worst hold slack, same corners | 0.23 ns |
-| Violations after detailed routing | 0 |
+The same RTL goes through the stock OpenROAD flow on sky130hd (`flow/run_flow.tcl`, `make flow`, bench `flow`). The constraints bound the delay from every pin to every select to 10 ns, and time each pair's break-before-make order and the interlock as minimum delays from the kept delay cells. Each corner is timed alone with a 5% derate. The routed netlist is proven equal to the mapped one that the transistor benches simulate (Yosys, every select), and the logic bench runs on it again with the delays of the routed layout at the slow and fast corners.
+
+The figures of both benches are in the results table (rows logic_bench, logic_reset, logic_mapped, logic_mapped_unknowns, flow_setup, flow_hold, flow_pin_delay, flow_route, flow_equivalence, flow_overlaps, flow_conflicts and flow_routed_failures).
 
 ## Layout
 
