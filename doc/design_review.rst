@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Findings R1 to R9 come from that round and the plan was changed for each. Cases C1 to C4 come from a second reading of the plan. Findings F1 to F5 come from the review of the first circuit as built, P1 to P5 from the review of the plan for the drawn core, G1 to G7 from the review of the drawn core, the model and the logic (G8 to G16 are not addressed yet and are left out of this table), and H1 to H5 from the review of the rails, the bias references and the drawn detector pair. Every run named below exists as printed figures in the named bench of ``signoff/carrune.toml`` or ``signoff/lna_core.toml``. Unless a row says otherwise, the figures come from ``signoff run signoff/carrune.toml`` with the core extracted from its layout and the other blocks as schematics. Device-level figures come from ``signoff sim signoff/carrune.toml devices --schematic``, because the extracted core's devices cannot be probed by name.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Findings R1 to R9 come from that round and the plan was changed for each. Cases C1 to C4 come from a second reading of the plan. Findings F1 to F5 come from the review of the first circuit as built, P1 to P5 from the review of the plan for the drawn core, G1 to G7, G11 and G12 from the review of the drawn core, the model and the logic (G8 to G10 and G13 to G16 are not addressed yet and are left out of this table), and H1 to H5 from the review of the rails, the bias references and the drawn detector pair. Every run named below exists as printed figures in the named bench of ``signoff/carrune.toml`` or ``signoff/lna_core.toml``. Unless a row says otherwise, the figures come from ``signoff run signoff/carrune.toml`` with the core extracted from its layout and the other blocks as schematics. Device-level figures come from ``signoff sim signoff/carrune.toml devices --schematic``, because the extracted core's devices cannot be probed by name.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,16 @@ The plan was reviewed before design work by readers who had only the requirement
      - minor
      - P2 corrected. The 32 fF difference is added from RFOUT to the core's VDD in the top level and in the core bench.
      - ``ac`` bench (row ``s11``, output impedance) and core bench.
+   * - G11
+     - The flow's slack figures could not fail: setup slack 398.9 ns was the 1000 ns budget less input and output delays less 1.1 ns of path, and hold slack 0.23 ns was the shortest path against zero. No check tied the routed netlist to the one that the transistor benches simulate.
+     - moderate
+     - The constraints bound every pin-to-select delay to 10 ns (1% of the 1 us that PD and GAIN_LO allow) and time each select pair's break-before-make order and the ATEST_A interlock as minimum delays from the decoder's kept delay cells, against bounds taken at the fast corner (``flow/carrune_ctrl.sdc``). Yosys proves every select of the routed netlist equal to the mapped netlist, and the logic bench runs whole on the routed netlist with the slow and fast delays of its layout. Each figure was made to fail on a copy (``doc/notes/decoder-select-overlap.md``).
+     - ``flow`` bench: ``setup_slack_ns``, ``hold_slack_ns``, ``pin_delay_slack_ns``, ``equivalence_mismatches``, ``routed_overlaps``, ``routed_conflicts``, ``routed_failures``; rows flow_setup, flow_hold, flow_pin_delay, flow_equivalence, flow_overlaps, flow_conflicts, flow_routed_failures.
+   * - G12
+     - The logic bench changed both pins in one step, never went through an intermediate mode, never drove a pin X, checked the mapped gates only for unknowns after reset, and did not flag two selects onto ATEST_A.
+     - moderate
+     - The bench walks every pair of successive single-pin changes from each of the 256 states of the four pins (low, high, open, X), then every change of all pins at once, and watches throughout for two selects onto ATEST_A and for a select overlapping its complement in the direction that would short a switch. It runs whole on the RTL and on the mapped cells with tt Liberty delays. On the mapped cells it first found 3790 hazards (up to 261 ps) that the RTL cannot show, so the decoder was redrawn break-before-make with kit delay cells (``doc/notes/decoder-select-overlap.md``).
+     - ``logic`` bench: ``failures``, ``mapped_failures``, ``mapped_unknowns``, ``reset_unknowns``; rows logic_bench, logic_reset, logic_mapped, logic_mapped_unknowns. Fault ``ctrl_decode_slip``.
    * - H1
      - ``scripts/crossings.tcl`` read the limits through a hand-written TOML reader and compared every figure with its limit, although ``signoff sim`` judges every row that it runs.
      - moderate
