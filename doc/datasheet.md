@@ -20,13 +20,14 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.7
 
 ## Modes
 
-| TEST_EN | TEST_SEL | Mode | ATEST_A | ATEST_B | Supply current, tt |
-|---|---|---|---|---|---|
-| 0 or open | any | normal | open | open | 8.95 mA |
-| 1 | 0 or open | detector | input detector, 0.61 to 0.67 V with no tone | output detector, same level | 9.01 mA |
-| 1 | 1 | bias | reference current replica, 23.3 to 43.3 uA into 0.9 V | open | |
+| PD | TEST_EN | TEST_SEL | Mode | ATEST_A | ATEST_B | Supply current, tt |
+|---|---|---|---|---|---|---|
+| 0 or open | 0 or open | any | normal | open | open | 8.95 mA |
+| 0 or open | 1 | 0 or open | detector | input detector, 0.61 to 0.67 V with no tone | output detector, same level | 9.01 mA |
+| 0 or open | 1 | 1 | bias | reference current replica, 23.3 to 43.3 uA into 0.9 V | open | |
+| 1 | any | any | power-down | open | open | 7.9 nA |
 
-The mode logic `carrune_ctrl` decodes the pins into complementary selects for the test mux's transmission gates and the detectors' enable. It is combinational, so a mode change takes effect as soon as the pins settle.
+In power-down the bias cell switches VP and IPB to VDD and VN, SU, INB, VBC and VBF to VSS, so the reference, its start-up, the core, the detectors and the replica all stop, and RFOUT falls to VSS through the mixer's load. After PD falls the part draws its supply current within 0.04% and gives its gain within 0.003 dB of their values at 13 us by 5 us, at every corner (`wakeup` bench). GAIN_LO is decoded into STEP_LO and STEP_LO_B in every mode but power-down, but no gain-step circuit uses them yet. The currents of the first three rows come from the CI run of commit b4b0cb8 (`power` bench), the power-down current from the CI run of commit 0332585 (`powerdown` bench), where the other corners read 0.86 uA (ss_cold), 5.59 uA (ss_hot), 0.005 uA (ff_cold) and 1.68 uA (ff_hot).
 
 ## Production test
 
@@ -39,11 +40,11 @@ You measure the gain with a CW tone at 1 GHz and two DC voltmeters:
 
        G = 20 log10(kin/kout) + 10 log10((Vout,tone - Vout,0) / (Vin,tone - Vin,0)) + Cmatch
 
-   with 20 log10(kin/kout) = 18.495 dB and Cmatch = +0.38 dB.
+   with 20 log10(kin/kout) = 18.495 dB and Cmatch = +0.28 dB.
 
-No trim is needed. Over the five corners, three levels (-30, -26 and -22 dBm) and six mismatch samples each, G is within -0.571 to +0.607 dB of the .ac gain (`detector` bench, row detector_gain in the results table below). At the twelve crossing corners, with 20 mismatch samples at each of the three levels, it is within -0.606 to +0.686 dB (`make crossings` on commit 6b89551, own row detector_gain_crossing, `doc/crossings.md`). These figures carry the detector bench's own error, which reads G 0.19 dB low at tt and -30 dBm and about 0.06 dB low at -22 dBm (`doc/notes/detector-bench-tolerance.md`); Cmatch was centred on the same bench.
+No trim is needed. Over the five corners, three levels (-30, -26 and -22 dBm) and six mismatch samples each, G is within -0.566 to +0.577 dB of the .ac gain (`detector` bench in the clean-clone CI run of commit 0332585, row detector_gain). At the twelve crossing corners, with 20 mismatch samples at each of the three levels, it is within -0.572 to +0.660 dB (`make crossings` on commit 50e91b2, own row detector_gain_crossing, `doc/crossings.md`). The bench runs at reltol 1e-5 and vntol 1 nV, since the shifts it reads are smaller than the default Newton tolerance (`doc/notes/detector-bench-tolerance.md`), and Cmatch is centred on it.
 
-The detector shifts that your voltmeters must resolve are small at the low end of the range. From the same run (`detector` bench, six samples at each corner):
+The detector shifts that your voltmeters must resolve are small at the low end of the range. From the clean-clone CI run of commit b4b0cb8, at the default Newton tolerance (`detector` bench, six samples at each corner):
 
 | Corner | Input detector, -30 dBm (mV) | Output detector, -30 dBm (mV) | Input detector, -22 dBm (mV) | Output detector, -22 dBm (mV) |
 |---|---|---|---|---|
@@ -57,7 +58,7 @@ A reading error δ on a shift S moves G by about 4.34 δ/S dB. The smallest shif
 
 ### Detector design
 
-The two detectors are matched nfet_01v8_lvt source followers in moderate inversion at 35 uA, each with a 2 pF filter, drawn as mirror images in `det_pair`. The input tap has 15 series and 1 shunt unit capacitor. The output tap has 2 series and 14 shunt units, and RO, a res_high_po resistor of about 3.1 kohm (twice the shunt units' reactance at 1 GHz), shunts it as well. RO makes the tap ratio follow the poly and MIM corners in the same sense as the match term 20 log10 abs(1 + Γ), which is taken at the source's side of the 100 pF block, so the two cancel over the corners and no trim is needed. The schematic gives 18.495 dB for the tap ratio at tt, and the drawn pair gives 18.404 dB (`det_taps` bench of `signoff/det_pair.toml`, row tap_ratio, within 0.1 dB of the schematic). The constant Cmatch = +0.38 dB centres the whole error at the five corners. Compression at the detector levels is held by the own row detector_compression. At the crossing corners, with 20 mismatch samples at each of the three levels, the error is given in `doc/crossings.md`.
+The two detectors are matched nfet_01v8_lvt source followers in moderate inversion at 35 uA, each with a 2 pF filter, drawn as mirror images in `det_pair`. The input tap has 15 series and 1 shunt unit capacitor. The output tap has 2 series and 14 shunt units, and RO, a res_high_po resistor of about 3.1 kohm (twice the shunt units' reactance at 1 GHz), shunts it as well. RO makes the tap ratio follow the poly and MIM corners in the same sense as the match term 20 log10 abs(1 + Γ), which is taken at the source's side of the 100 pF block, so the two cancel over the corners and no trim is needed. The schematic gives 18.495 dB for the tap ratio at tt, and the drawn pair gives 18.404 dB (`det_taps` bench of `signoff/det_pair.toml`, row tap_ratio, within 0.1 dB of the schematic). The constant Cmatch = +0.28 dB centres the whole error at the five corners. Compression at the detector levels is held by the own row detector_compression. At the crossing corners, with 20 mismatch samples at each of the three levels, the error is given in `doc/crossings.md`.
 
 In bias mode ATEST_A carries a 1:1 copy of the reference current, with 0.9 V forced on the pin (`testmode` bench, own rows testmode_replica and testmode_open).
 
