@@ -8,7 +8,7 @@
 * Core and its bias cell, 50-ohm port through the off-chip block, mixer load
 * The core has a supply source of its own, so that its current is read alone.
 xcore vdd_core 0 rfin rfout inb ipb vbc vbf lna_core
-xbias vdd 0 inb vbc ipb vbf irep idet bias_beta
+xbias vdd 0 inb vbc ipb vbf irep idet 0 vdd bias_beta
 vdd vdd 0 dc {vdd}
 vdd_core vdd_core 0 dc {vdd}
 vsrc src 0 dc 0 ac 1

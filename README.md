@@ -46,7 +46,21 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit b4b0cb8 
 | Core supply current, RC extraction (mA) | 8.37 | 6.10 | 7.22 | 10.60 | 11.07 | core (`lna_core`) |
 | Tap ratio of the drawn detector pair, RC extraction (dB) | 18.40 | 18.10 | 18.06 | 18.95 | 18.89 | det_taps (`det_pair`) |
 
-All three configurations end in SIGNOFF PASS, and every row of the specification is met. `signoff/pending` holds two rows of the project's own, the CI time and the detector bench's tolerance, both described below. Both stretch rows are met: the noise figure at tt is 2.92 dB, and the model's IIP3 is at least -0.64 dBm at every corner. The noise figure's worst corner is ss_hot, 3.81 dB in the worst of six mismatch samples. The fast corners draw 11.3 to 12.4 mA and are held by rows of their own (see `doc/design_review.rst`, F3). The whole circuit's rows use the capacitance-only extraction, which reads about 0.3 dB more gain than the RC extraction of the core's own rows (`doc/datasheet.md`, margins). The detector bench runs at ngspice's default Newton tolerance, which reads the detector-derived gain 0.19 dB low at tt and -30 dBm (`doc/notes/detector-bench-tolerance.md`). At the twelve crossing corners the detector-derived gain less the .ac gain stays within -0.61 to +0.69 dB over 20 samples at each level (`doc/crossings.md`, commit 6b89551). The transistors' own two-tone IIP3 (`make iip3`) is 0.8 to 1.9 dB below the model's (`doc/iip3.md`).
+## Power-down, modes and production test
+
+The figures in this section come from `bash .ci/run` on a clean clone of commit 0332585 with an empty HOME, on 8 cores (bench named, same corners and extraction as above).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Supply current in power-down (uA) | 0.008 | 0.86 | 5.59 | 0.005 | 1.68 | powerdown |
+| RFOUT in power-down (mV) | 0.006 | 0.0001 | 0.028 | 0.002 | 1.44 | powerdown |
+| Gain 5 us after PD falls, less its value at 13 us (dB) | -0.0018 | -0.0019 | -0.0027 | -0.0013 | -0.0020 | wakeup |
+| Supply current 5 us after PD falls, less its value at 13 us (%) | -0.005 | -0.004 | -0.031 | -0.0003 | -0.014 | wakeup |
+| Supply current 1 us after PD rises (uA) | 7.3 | 7.7 | 13.9 | 6.2 | 8.4 | wakeup |
+| Detector gain less .ac gain, -30 to -22 dBm, six samples, Cmatch +0.28 dB (dB) | 0.25 to 0.39 | 0.41 to 0.58 | -0.06 to 0.11 | 0.00 to 0.11 | -0.57 to -0.44 | detector |
+| Supply power, larger of normal and detector mode (mW) | 16.23 | | | | | power |
+
+The power-down current at ss_hot and the current 1 us after PD rises at ss_hot miss their rows (3 uA and 10 uA) and stand in `signoff/pending`. Most of both is the mode decoder's nine delay cells, which each draw about 0.62 uA at ss_hot in power-down. The logic bench counts no failure, unknown, conflict or overlap on the RTL and on the mapped cells, and the flow meets its pin-to-select bound (slack 4.25 ns), its break-before-make and interlock bounds (slack 0.085 ns), routes with no violation, proves the routed netlist equal to the mapped one, and counts no hazard in the routed netlist at the slow and fast corners. At the twelve crossing corners the detector-derived gain less the .ac gain stays within -0.57 to +0.66 dB over 20 samples at each level (`doc/crossings.md`, commit 50e91b2). The gain step is not built, and its parts stand in `signoff/pending`.
 
 Five planted faults are caught: a start-up slip in the bias schematic (`startup_pullup_gate`, the start-up pull-up's gate on VDD, by tone_iref, the reference current read from the tone bench's supply ramp), the power-down pull-up of the mirror gate labelled VN instead of VP (`pd_pullup_label`, by pd_current), a bias mirror width entered per finger (`mpb_leg_width`, by iip3 through the model), a decode slip in carrune_ctrl (`ctrl_decode_slip`, by logic_bench) and MF's p-well left untied in the core's layout (`mf_pwell_untied`, by LVS in `signoff/lna_core.toml`).
 
@@ -90,7 +104,7 @@ On a fresh machine these two commands do all the set-up and run everything:
     make sim     # netlists the cells, maps the logic, draws and extracts the core, and runs the whole circuit at tt
     make test    # the unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 
-`bash .ci/run` installs Tcl and tcllib where they are missing, checks the other tools, the kit and the flow, and calls `make test`. On a clean clone of commit b4b0cb8 with an empty HOME it took 22 minutes 25 seconds of wall time on 8 cores, most of it the rows of `signoff/carrune.toml` (822 s, the model bench and the OpenROAD flow included) and its three planted faults (410 s). That is over the 15 minutes that the project aims at. The detector bench's 90 runs take most of the rows' time, and the fault `mpb_leg_width` must fail a figure of the model, whose bench takes over two minutes at each of five corners. A detector deck at a tighter Newton tolerance and a 40 ps step is both more accurate and about a quarter faster, but it moves every detector figure, so it waits on a restated Cmatch and a rerun of the crossings (`doc/notes/detector-bench-tolerance.md`). Both stand in `signoff/pending`.
+`bash .ci/run` installs Tcl and tcllib where they are missing, checks the other tools, the kit and the flow, and calls `make test`. On a clean clone of commit 0332585 with an empty HOME, `signoff run signoff/carrune.toml` alone took 2186 s for its rows and 520 s for its four planted faults, and the whole run 46 min 17 s of wall time on 8 cores, with a second, independent simulation job sharing the machine for part of it. That is over the 20 minutes that the project aims at, and the item stands in `signoff/pending`. The detector bench's 90 runs, the model bench and the compression bench take most of the rows' time. The model bench starts three simulators at each corner, and the flow two logic simulations, so those benches take more cores than signoff's eight job slots count.
 
 These targets are not part of CI:
 
