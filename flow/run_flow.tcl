@@ -273,11 +273,11 @@ foreach corner {slow fast} {
 }
 set begun [clock seconds]
 foreach corner {slow fast} {
-  set bench_log_file $bench_log($corner)
   if {[catch {close $bench($corner)}]} {
-    fail "the logic bench failed at the $corner corner:\n[last_lines $bench_log_file 10]"
+    fail "the logic bench failed at the $corner corner:\n[last_lines $bench_log($corner) 10]"
   }
 }
+say "both corners simulated in [expr {[clock seconds] - $begun}] s"
 foreach corner {slow fast} {
   set log_file $bench_log($corner)
   set channel [open $log_file r]
@@ -298,7 +298,6 @@ foreach corner {slow fast} {
 
 # Report figures
 # Slack is the worse of the two corners. Cells and areas come from the one layout.
-say "both corners simulated in [expr {[clock seconds] - $begun}] s"
 foreach name {setup_slack_ns hold_slack_ns pin_delay_slack_ns} {
   puts [format "%s = %.4f" $name [expr {min($result(slow,$name), $result(fast,$name))}]]
 }

@@ -1,21 +1,5 @@
 #!/usr/bin/env tclsh
 # Carrune test-mode logic bench
-#
-# Runs benches/logic_tb.sv whole twice: on the RTL decoder inside the model, then
-# with the model's decoder replaced by the netlist that Yosys mapped to
-# sky130_fd_sc_hd (build/ctrl/carrune_ctrl.json), simulated with the kit's cell
-# models and the delays that OpenSTA works out from the tt Liberty file, so that a
-# select and its complement can overlap as the cells switch. Then runs the reset
-# test on the RTL and the mapped netlist, and prints the counts last:
-#   failures, unknowns, conflicts, overlaps              of the RTL run
-#   mapped_failures, mapped_unknowns, mapped_conflicts,
-#   mapped_overlaps                                      of the mapped run
-#   reset_unknowns                                       of the reset test
-# benches/logic_tb.sv says what each count holds.
-#
-# With --netlist FILE --sdf FILE it runs only the gate-level bench, on that netlist
-# with the delays of that SDF file (the flow's routed netlist at one corner), and
-# prints netlist_failures, netlist_unknowns, netlist_conflicts and netlist_overlaps.
 
 proc fail {message} {
     puts stderr "logic_bench: error: $message"
@@ -166,6 +150,8 @@ proc run_gate_level {description name netlist sdf defines} {
 }
 
 # Read options
+# --netlist and --sdf run the gate-level bench alone on the flow's routed netlist
+# at one corner, and print netlist_* counts in place of the RTL and mapped ones.
 set netlist ""
 set netlist_sdf ""
 set arguments $argv
