@@ -87,7 +87,7 @@ Rows that are not met would stand in `signoff/pending`, which `make test` prints
 | 0 | 1 | 1 | x | bias | reference current replica (force 0.9 V) | open |
 | 1 | x | x | x | power-down | open | open |
 
-An open pin reads 0. In power-down every bias node is switched to a rail, so every current of the IP stops, the start-up included. RFOUT then sits at VSS through the mixer's load and both test pins are open. PD overrides the test pins. GAIN_LO asserts the gain-step selects STEP_LO and STEP_LO_B in every mode but power-down, but no circuit uses them yet, so the gain does not change (see `signoff/pending`).
+An open pin reads 0. In power-down every bias node is switched to a rail, so every current that the IP draws from VDD stops, the start-up included. Holding PD high draws a further VDD / 95 kohm through its pull-down. RFOUT then sits at VSS through the mixer's load and both test pins are open. PD overrides the test pins. GAIN_LO asserts the gain-step selects STEP_LO and STEP_LO_B in every mode but power-down, but no circuit uses them yet, so the gain does not change (see `signoff/pending`).
 
 In detector mode you read both pins once with no tone and once with a 1 GHz tone of -30 to -22 dBm, and the gain is
 

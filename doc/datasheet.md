@@ -25,7 +25,9 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.7
 | 0 or open | 0 or open | any | normal | open | open | 8.95 mA |
 | 0 or open | 1 | 0 or open | detector | input detector, 0.61 to 0.67 V with no tone | output detector, same level | 9.01 mA |
 | 0 or open | 1 | 1 | bias | reference current replica, 23.3 to 43.3 uA into 0.9 V | open | |
-| 1 | any | any | power-down | open | open | 7.9 nA |
+| 1 | any | any | power-down | open | open | 7.9 nA from VDD |
+
+The power-down currents in this section count VDD alone. Holding PD high draws a further VDD / 95 kohm through its pull-down.
 
 In power-down the bias cell switches VP and IPB to VDD and VN, SU, INB, VBC and VBF to VSS, so the reference, its start-up, the core, the detectors and the replica all stop, and RFOUT falls to VSS through the mixer's load. After PD falls the part draws its supply current within 0.04% and gives its gain within 0.003 dB of their values at 13 us by 5 us, at every corner (`wakeup` bench). GAIN_LO is decoded into STEP_LO and STEP_LO_B in every mode but power-down, but no gain-step circuit uses them yet. The currents of the first three rows come from the CI run of commit b4b0cb8 (`power` bench), the power-down current from the CI run of commit 0332585 (`powerdown` bench), where the other corners read 0.86 uA (ss_cold), 5.59 uA (ss_hot), 0.005 uA (ff_cold) and 1.68 uA (ff_hot).
 
