@@ -31,6 +31,12 @@ vk_pin k_pin 0 {pin_dbm}
 vk_tap k_tap 0 {tap_ratio_db}
 vk_match k_match 0 {match_db}
 
+* Gain error of one reading pair, formed from both pins for the noise analysis
+* The gains are set to -1/(input shift) and 1/(output shift) once the tone has
+* been read, so the pins' correlated noise cancels as it does in the formula.
+eerror_in error_in 0 atest_a 0 -1
+eerror error error_in atest_b 0 1
+
 .control
 save atest_a atest_b rfout port src k_vdd k_pin k_tap k_match vdd#branch
 save @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -94,5 +100,38 @@ let gain_error_db = detector_gain_db - ac_gain
 let compression_db = tran2.tone_gain - ac_gain
 let remainder_db = gain_error_db - (tran1.match_constant - match_term_db) - compression_db
 print in_shift_mv out_shift_mv detector_gain_db ac_gain gain_error_db match_term_db compression_db remainder_db
+
+* Pin noise in detector mode with no tone, as the gain error of the readings
+* KLU does not support the noise analysis, so the sparse solver takes over here.
+let supply_noise = tran1.supply
+alter vtest_en dc = $&supply_noise
+alter @vtest_en[pwl] = [ 0 $&supply_noise 1 $&supply_noise ]
+alter @vsrc[sin] = [ 0 0 1e9 0 ]
+let gain_in = -1 / (in_shift_mv * 1e-3)
+let gain_out = 1 / (out_shift_mv * 1e-3)
+alter @eerror_in[gain] = $&gain_in
+alter @eerror[gain] = $&gain_out
+option sparse
+save onoise_spectrum
+noise v(error) vsrc dec 20 0.01 1e10
+setplot previous
+
+* Reading windows of the datasheet's production test
+let quiet_window = 1u
+let tone_wait = 0.9u
+let tone_window = 100n
+
+* Weight the spectrum by the difference of the two window averages and integrate
+let spacing = quiet_window / 2 + tone_wait + tone_window / 2
+let quiet_response = sin(pi * frequency * quiet_window) / (pi * frequency * quiet_window)
+let tone_response = sin(pi * frequency * tone_window) / (pi * frequency * tone_window)
+let response = quiet_response^2 + tone_response^2 - 2 * quiet_response * tone_response * cos(2 * pi * frequency * spacing)
+let weighted = onoise_spectrum^2 * response * frequency
+let points = length(weighted)
+let log_step = ln(frequency[1, points - 1]) - ln(frequency[0, points - 2])
+let slices = (weighted[1, points - 1] + weighted[0, points - 2]) / 2 * log_step
+let reading_sigma_db = 10 / ln(10) * sqrt(mean(slices) * length(slices))
+let reading_error_db = abs(ac2.gain_error_db) + 3 * reading_sigma_db
+print reading_sigma_db reading_error_db
 .endc
 .end
