@@ -4,8 +4,8 @@
 .param pin_dbm=-26
 
 * Tap ratio kin/kout of the detector pair at 1 GHz and tt, and the fixed match constant, in dB
-.param tap_ratio_db=18.495
-.param match_db=0.28
+.param tap_ratio_db=14.896
+.param match_db=0.39
 
 .include harness.spice
 
@@ -117,9 +117,9 @@ noise v(error) vsrc dec 20 0.01 1e10
 setplot previous
 
 * Reading windows of the datasheet's production test
-let quiet_window = 1u
-let tone_wait = 0.9u
-let tone_window = 100n
+let quiet_window = 20m
+let tone_wait = 10u
+let tone_window = 20m
 
 * Weight the spectrum by the difference of the two window averages and integrate
 let spacing = quiet_window / 2 + tone_wait + tone_window / 2

@@ -27,7 +27,7 @@ set unit_dx   4.86
 set unit_dy   3.4
 set taps      4
 set shunt_in  {4 4}
-set series_out {{4 4} {3 4}}
+set series_out {{4 4} {3 4} {2 4}}
 set exit_col  {I 2 O 4}
 
 # Floor plan (um), spine on y = 0, input detector above, output detector below

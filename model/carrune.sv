@@ -3,31 +3,31 @@
 `timescale 1ps / 1fs
 
 module carrune #(
-    // Chain, defaults from the fit at tt of the model bench in signoff run
-    parameter real A1 = 7.692,                 // V/V on the available source voltage
-    parameter real A3 = -60.35,                // V/V^3
-    parameter real NOISE_DENSITY = 4.317e-10,  // V/rtHz, input-referred, available-voltage plane
-    parameter real RFIN_RATIO = 0.994,         // |V(RFIN)| over the available source voltage
-    parameter real RFOUT_DC = 0.697,           // V
+    // Chain, defaults from the model bench's fit at tt
+    parameter real A1 = 7.625,                 // V/V on the available source voltage
+    parameter real A3 = -60.22,                // V/V^3
+    parameter real NOISE_DENSITY = 4.382e-10,  // V/rtHz, input-referred, available-voltage plane
+    parameter real RFIN_RATIO = 1.008,         // |V(RFIN)| over the available source voltage
+    parameter real RFOUT_DC = 0.699,           // V
 
     // Detector pair
     parameter real TAP_IN = 15.0 / 16.0,       // capacitive taps, unit-capacitor ratios of det_pair
-    parameter real TAP_OUT = 2.0 / 16.0,
-    parameter real DET_IN_QUIET = 0.639,       // V at ATEST_A with no tone
-    parameter real DET_OUT_QUIET = 0.639,      // V at ATEST_B with no tone
-    parameter real DET_IN_SLOPE = 2.716,       // V of shift per V^2 of tap amplitude
-    parameter real DET_OUT_SLOPE = 2.797,
+    parameter real TAP_OUT = 3.0 / 16.0,
+    parameter real DET_IN_QUIET = 0.582,       // V at ATEST_A with no tone
+    parameter real DET_OUT_QUIET = 0.582,      // V at ATEST_B with no tone
+    parameter real DET_IN_SLOPE = 3.151,       // V of shift per V^2 of tap amplitude
+    parameter real DET_OUT_SLOPE = 2.539,
     parameter real DET_TAU_PS = 100e3,         // detector output time constant
 
     // Bias replica into ATEST_A held at 0.9 V
-    parameter real REPLICA_AMPS = 31.73e-6,
+    parameter real REPLICA_AMPS = 31.72e-6,
 
     // Chain in low gain
     // Until the low-gain chain is fitted from the transistors, these are the
     // step's design value (10 dB on A1, 30 dB on A3) and not a fit.
-    parameter real A1_LOW = 7.692 / 3.1623,
-    parameter real A3_LOW = -60.35 / 31.623,
-    parameter real NOISE_DENSITY_LOW = 4.317e-10,
+    parameter real A1_LOW = 7.625 / 3.1623,
+    parameter real A3_LOW = -60.22 / 31.623,
+    parameter real NOISE_DENSITY_LOW = 4.382e-10,
 
     // Sampling of rfin and the noise source
     parameter real SAMPLE_RATE_HZ = 16e9,

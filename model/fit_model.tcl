@@ -134,7 +134,7 @@ puts [format "cubic_top_dbm = %.1f" [dict get $cubic top_dbm]]
 
 # Fit each detector's square law on its tap amplitude
 set rows [guarded {model_fit::read_rows detector_sweep.txt 5}]
-foreach {side column rf_column tap} {in 1 3 0.9375 out 2 4 0.125} {
+foreach {side column rf_column tap} {in 1 3 0.9375 out 2 4 0.1875} {
     set quiet [figure $detectors ${side}_quiet_v model_detectors.log]
     set points [lmap row $rows {list [expr {$tap * [lindex $row $rf_column]}] [lindex $row $column]}]
     set law [guarded {model_fit::fit_square_law $points $quiet}]

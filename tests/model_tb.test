@@ -42,10 +42,10 @@ test iip3 "IIP3 5.23 dBm to 0.05 dB through the intercept proc" -body {
     near [dict get [iip3::find [iip3::read_sweep [file join $work twotone.txt]] model] iip3_dbm] 5.23 0.05
 } -result 1
 
-# The known-answer model's taps are the unit ratios (17.50 dB) with equal detectors, so the
-# formula's 18.495 dB tap ratio and 0.28 dB match constant add 1.28 dB to its gain.
+# The known-answer model's taps are the unit ratios (13.98 dB) with equal detectors, so the
+# formula's 14.896 dB tap ratio and 0.39 dB match constant add 1.31 dB to its gain.
 test detector "tester's formula gives the gain plus its constants over the unit ratio" -body {
-    near [dict get $figures model_detector_gain_db] 21.28 0.05
+    near [dict get $figures model_detector_gain_db] 21.31 0.05
 } -result 1
 
 set failed $::tcltest::numTests(Failed)

@@ -27,7 +27,7 @@ T {Test currents} 2300 -800 0 0 0.3 0.3 {}
 T {Same as M4, 1:1 copy of Iref} 2480 -625 0 1 0.2 0.2 {}
 T {As M6. IREP within 2% of Iref
 from 0 to 1.3 V} 2480 -485 0 1 0.2 0.2 {}
-T {2 fingers, 0.3 Iref is 10 uA} 3040 -625 0 0 0.2 0.2 {}
+T {2 fingers, 0.083 Iref is 2.7 uA} 3040 -625 0 0 0.2 0.2 {}
 T {VBN line} 0 80 0 0 0.3 0.3 {}
 T {52 unit fingers, 8.7 Iref into the
 VBN reference in the core} 260 255 0 0 0.2 0.2 {}
@@ -230,7 +230,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 280 0 0 {name=M16 W=180 L=4 nf=9 mult=1 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 420 0 0 {name=M17 W=2.5 L=0.15 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -600 0 1 {name=M18 W=120 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -460 0 1 {name=M19 W=30 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 -600 0 0 {name=M20 W=36 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 -600 0 0 {name=M20 W=10 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 660 -180 0 0 {name=R1 W=1.41 L=30 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2980 350 3 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 3720 560 0 0 {name=R5 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}

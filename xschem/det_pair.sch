@@ -8,7 +8,7 @@ T {Bias stack, always on} -880 -220 0 0 0.3 0.3 {}
 T {DETIN detector} 0 -220 0 0 0.3 0.3 {}
 T {DETOUT detector} 0 500 0 0 0.3 0.3 {}
 T {follower replica, wider to cancel DIBL offset} -520 40 0 0 0.2 0.2 {}
-T {2 mirror units for 10 uA} -540 340 0 0 0.2 0.2 {}
+T {2 mirror units for 2.7 uA} -540 340 0 0 0.2 0.2 {}
 T {sized to absorb sink
 channel charge at enable} -170 290 0 0 0.2 0.2 {}
 T {0.2 pF on VB, bottom plate on VSS
@@ -20,10 +20,10 @@ T {60 kohm, 8 ns bias corner
 light load at 0.1 GHz} 560 -40 0 0 0.2 0.2 {}
 T {sized to cancel follower
 gate kick at enable} 560 290 0 0 0.2 0.2 {}
-T {drain switch, few mV drop at 35 uA} 1000 -60 0 0 0.2 0.2 {}
-T {moderate inversion at 35 uA, small gate load} 1000 60 0 0 0.2 0.2 {}
+T {drain switch, few mV drop at 9 uA} 1000 -60 0 0 0.2 0.2 {}
+T {weak inversion at 9 uA for the largest shift, small gate load} 1000 60 0 0 0.2 0.2 {}
 T {sink switch, small drop} 1000 180 0 0 0.2 0.2 {}
-T {7 mirror units, 35 uA, area for matching} 1000 300 0 0 0.2 0.2 {}
+T {7 mirror units, 9 uA, area for matching} 1000 300 0 0 0.2 0.2 {}
 T {2 pF keeps 2 GHz ripple near 3 % of shift
 bottom plate on VSS} 1340 350 0 0 0.2 0.2 {}
 T {precharge to VN while disabled, minimum size} 1600 240 0 0 0.2 0.2 {}
@@ -34,10 +34,10 @@ reactance at 1 GHz, so kout follows the
 poly and MIM corners as the match term does} 560 680 0 0 0.2 0.2 {}
 T {sized to cancel follower
 gate kick at enable} 560 1010 0 0 0.2 0.2 {}
-T {drain switch, few mV drop at 35 uA} 1000 660 0 0 0.2 0.2 {}
-T {moderate inversion at 35 uA, small gate load} 1000 780 0 0 0.2 0.2 {}
+T {drain switch, few mV drop at 9 uA} 1000 660 0 0 0.2 0.2 {}
+T {weak inversion at 9 uA for the largest shift, small gate load} 1000 780 0 0 0.2 0.2 {}
 T {sink switch, small drop} 1000 900 0 0 0.2 0.2 {}
-T {7 mirror units, 35 uA, area for matching} 1000 1020 0 0 0.2 0.2 {}
+T {7 mirror units, 9 uA, area for matching} 1000 1020 0 0 0.2 0.2 {}
 T {2 pF keeps 2 GHz ripple near 3 % of shift
 bottom plate on VSS} 1340 1070 0 0 0.2 0.2 {}
 T {precharge to VN while disabled, minimum size} 1600 960 0 0 0.2 0.2 {}
@@ -166,8 +166,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1480 980 0 0 {name=MCO W=1 L=0.15 nf=1 mult=1 ad=
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 920 0 0 {name=MJO W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 480 740 2 0 {name=RO W=0.69 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 890 0 0 {name=CFO model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 830 0 0 {name=CTO[1..2] model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 830 0 0 {name=CTO[3..16] model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 830 0 0 {name=CTO[1..3] model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 830 0 0 {name=CTO[4..16] model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -800 140 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -550 100 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -550 300 0 1 {name=l3 sig_type=std_logic lab=VSS}
