@@ -1,6 +1,11 @@
 * Carrune model fit, detectors and bias replica
 .include circuit.spice
 
+* Tighten the Newton tolerances, as in the detector bench
+* The default reltol lets the no-tone operating point stop 5 uV from its solution,
+* more than 1% of the shift at -30 dBm.
+.option reltol=1e-5 vntol=1e-9
+
 * Supply ramp, tester drives on the mode pins (detector mode), quiet 50-ohm port
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vtest_en drive_en 0 dc {vdd} pwl(0 0 1u {vdd})

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Findings R1 to R9 come from that round and the plan was changed for each. Cases C1 to C4 come from a second reading of the plan. Findings F1 to F5 come from the review of the first circuit as built, P1 to P5 from the review of the plan for the drawn core, G1 to G7, G11 and G12 from the review of the drawn core, the model and the logic (G8 to G10 and G13 to G16 are not addressed yet and are left out of this table), H1 to H5 from the review of the rails, the bias references and the drawn detector pair, and K1 from a later reading of the documents. Every run named below exists as printed figures in the named bench of ``signoff/carrune.toml`` or ``signoff/lna_core.toml``. Unless a row says otherwise, the figures come from ``signoff run signoff/carrune.toml`` with the core extracted from its layout and the other blocks as schematics. Device-level figures come from ``signoff sim signoff/carrune.toml devices --schematic``, because the extracted core's devices cannot be probed by name.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Findings R1 to R9 come from that round and the plan was changed for each. Cases C1 to C4 come from a second reading of the plan. Findings F1 to F5 come from the review of the first circuit as built, P1 to P5 from the review of the plan for the drawn core, G1 to G7, G11 and G12 from the review of the drawn core, the model and the logic (G8 to G10 and G13 to G16 are not addressed yet and are left out of this table), H1 to H5 from the review of the rails, the bias references and the drawn detector pair, K1 from a later reading of the documents, and K2 from a noise analysis of the production test. Every run named below exists as printed figures in the named bench of ``signoff/carrune.toml`` or ``signoff/lna_core.toml``. Unless a row says otherwise, the figures come from ``signoff run signoff/carrune.toml`` with the core extracted from its layout and the other blocks as schematics. Device-level figures come from ``signoff sim signoff/carrune.toml devices --schematic``, because the extracted core's devices cannot be probed by name.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,8 @@ The plan was reviewed before design work by readers who had only the requirement
      - minor
      - README and datasheet count VDD alone and add VDD / 95 kohm while PD is held high.
      - README, datasheet modes.
+   * - K2
+     - The tester's gain ignored the pins' own 1/f noise, 2.11 dB rms at ff_hot and -30 dBm.
+     - major
+     - Output tap of 3/16 equalises the shifts, followers in weak inversion, 20 ms readings.
+     - Row detector_reading.

@@ -15,8 +15,8 @@ module carrune #(
     parameter real TAP_OUT = 3.0 / 16.0,
     parameter real DET_IN_QUIET = 0.582,       // V at ATEST_A with no tone
     parameter real DET_OUT_QUIET = 0.582,      // V at ATEST_B with no tone
-    parameter real DET_IN_SLOPE = 3.151,       // V of shift per V^2 of tap amplitude
-    parameter real DET_OUT_SLOPE = 2.539,
+    parameter real DET_IN_SLOPE = 3.062,       // V of shift per V^2 of tap amplitude
+    parameter real DET_OUT_SLOPE = 2.529,
     parameter real DET_TAU_PS = 100e3,         // detector output time constant
 
     // Bias replica into ATEST_A held at 0.9 V

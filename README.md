@@ -93,7 +93,7 @@ In detector mode you read both pins once with no tone and once with a 1 GHz tone
 
     G = 20 log10(kin/kout) + 10 log10((Vout,tone - Vout,0) / (Vin,tone - Vin,0)) + Cmatch
 
-with 20 log10(kin/kout) = 18.495 dB (taps of 15/16 and 2/16 unit capacitors, the output tap shunted by about 3.1 kohm) and Cmatch = +0.28 dB. Both readings are taken once the detectors have settled (see the datasheet's production test).
+with 20 log10(kin/kout) = 14.896 dB (taps of 15/16 and 3/16 unit capacitors, the output tap shunted by about 3.1 kohm) and Cmatch = +0.39 dB. Each pin is read over 20 ms, the tone reading 10 us after the tone is applied (see the datasheet's production test).
 
 ## Tools
 
