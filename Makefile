@@ -128,7 +128,7 @@ DATASHEET_LABEL ?= the last signoff run of this checkout (build/signoff)
 .PHONY: datasheet
 datasheet:
 	python3 scripts/results_table.py doc/datasheet.md "$(DATASHEET_LABEL)" \
-	  carrune=$(PLOT_RUN) lna_core=build/signoff/lna_core
+	  carrune=$(PLOT_RUN) lna_core=build/signoff/lna_core det_pair=build/signoff/det_pair
 
 # Crossing corners
 # The crossings stay out of CI, so their configuration sits in benches/ and not in

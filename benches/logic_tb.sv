@@ -411,8 +411,8 @@ module logic_tb;
   //     while the replica is on it. The gate has no clamp, so neither direction
   //     harms anything by itself.
   //   det_en and det_en_b both 1: the detectors' sinks MNI and MNO on while MCI and
-  //     MCO still tie DETIN and DETOUT to the mirror gate VN, so the 35 uA sinks
-  //     draw on the mirror's own reference.
+  //     MCO still tie DETIN and DETOUT to the mirror gate VN, so the sinks draw
+  //     on the mirror's own reference.
   //   bias_off and bias_off_b both 1: the NMOS pull-downs on the bias cell's nodes
   //     on while the PMOS mirror, its gate not yet pulled up, still feeds them.
   //   step_lo and step_lo_b both 1: taken to be like mux_bias until the gain-step

@@ -140,7 +140,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - G3
      - With 20 mismatch samples at -22 dBm the detector-derived gain error reached +1.064 dB at ss, 1.71 V, -20 C, low R and C, and -1.007 dB at ff, 1.71 V, 85 C, high R and C, because the match term spans -0.73 to +1.18 dB between them against one constant.
      - major
-     - The output tap is shunted by a poly resistor of about 3.1 kohm (RO, twice the reactance of the shunt units at 1 GHz), so the tap ratio follows the poly and MIM corners as the match term does, and the two cancel with no trim. The tap ratio becomes 18.495 dB and Cmatch +0.38 dB. The crossings run the detector bench with 20 samples at -30, -26 and -22 dBm against an own row of ±0.8 dB.
+     - The output tap is shunted by a poly resistor of about 3.1 kohm (RO, twice the reactance of the shunt units at 1 GHz), so the tap ratio follows the poly and MIM corners as the match term does, and the two cancel with no trim. The tap ratio became 18.495 dB and Cmatch +0.38 dB, both restated since (K2). The crossings run the detector bench with 20 samples at -30, -26 and -22 dBm against an own row of ±0.8 dB.
      - ``make crossings``, own row ``detector_gain_crossing`` in ``benches/crossings.toml`` (``doc/crossings.md``); row ``detector_gain`` at the five corners.
    * - G4
      - The tester's tone was read 400 ns after it started, 0.05 to 0.19 dB from a 2 to 3 us reading, and the no-tone reading came from the operating point.
@@ -190,7 +190,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - H4
      - CI on a clean clone took 17 min 45 s against 15 minutes, mostly the detector bench's 12 us ramp and 1.5 us tone at 20 ps on 90 runs, and the faults.
      - moderate
-     - The tone bench ramps at a 10 ns step, then holds the supply and runs its tone from the held operating point. The RC-extracted core and the detector bench are solved with KLU (not the noise bench, where ngspice does not support it). The start-up fault is caught by the tone bench's reference reading from its ramp (``tone_iref``), since the tone itself now starts from the operating point. The detector bench's ramp at a 10 ns step already takes under 1 s of a run, and nearly all the rest is its tone at 20 ps, so the tone's dwell went from 1.5 to 1.0 us, two thirds of the time steps. The figure then reads at most 0.015 dB above its settled value (tt and ss_cold at -30 and -22 dBm, against 2 to 3 us), a tenth of the bench's own Newton-tolerance error (``doc/notes/detector-bench-tolerance.md``), and the datasheet's procedure follows the bench. No row, corner, level, sample or tolerance changed. The clean-clone run still took 22 min 25 s on this machine: rows 822 s, most of it the detector bench, and faults 410 s, most of it the model bench that ``mpb_leg_width`` must fail at five corners, since the specification asks for a circuit fault that moves a figure of the model. A detector deck at reltol 1e-5 and a 40 ps step is more accurate and about a quarter faster, but moves every detector figure, so it waited on a restated Cmatch and a rerun of the crossings. It now runs in CI with Cmatch restated to +0.28 dB, and the crossings were rerun with it (commit 50e91b2). The clean-clone run of commit 0332585 took 46 min 17 s, so the CI time is open, in ``signoff/pending`` (ci_time).
+     - The tone bench ramps at a 10 ns step, then holds the supply and runs its tone from the held operating point. The RC-extracted core and the detector bench are solved with KLU (not the noise bench, where ngspice does not support it). The start-up fault is caught by the tone bench's reference reading from its ramp (``tone_iref``), since the tone itself now starts from the operating point. The detector bench's ramp at a 10 ns step already takes under 1 s of a run, and nearly all the rest is its tone at 20 ps, so the tone's dwell went from 1.5 to 1.0 us, two thirds of the time steps. The figure then reads at most 0.015 dB above its settled value (tt and ss_cold at -30 and -22 dBm, against 2 to 3 us), a tenth of the bench's own Newton-tolerance error (``doc/notes/detector-bench-tolerance.md``), and the datasheet's procedure follows the bench. No row, corner, level, sample or tolerance changed. The clean-clone run still took 22 min 25 s on this machine: rows 822 s, most of it the detector bench, and faults 410 s, most of it the model bench that ``mpb_leg_width`` must fail at five corners, since the specification asks for a circuit fault that moves a figure of the model. A detector deck at reltol 1e-5 and a 40 ps step is more accurate and about a quarter faster, but moves every detector figure, so it waited on a restated Cmatch and a rerun of the crossings. It now runs in CI with Cmatch restated to +0.28 dB, and the crossings were rerun with it (commit 50e91b2). The clean-clone run of commit 80cd58c took 34 min 33 s, so the CI time is open, in ``signoff/pending`` (ci_time).
      - README, time of the clean-clone CI run.
    * - H5
      - New targets were met at their edge: S11 at ff_hot, the RFIN capacitance margin at ff_hot, the drawn tap ratio and the noise figure at tt against its stretch row. The RC extraction moves the core bench by about 0.3 dB of gain against the C-only one.

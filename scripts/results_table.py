@@ -19,6 +19,7 @@ SOURCES = {
     "tone": EXTRACTED, "ac": EXTRACTED, "noise": EXTRACTED, "p1db": EXTRACTED,
     "detector": EXTRACTED, "stability": EXTRACTED, "startup": EXTRACTED, "power": EXTRACTED,
     "testmode": EXTRACTED, "noise_pad": EXTRACTED, "routes": EXTRACTED,
+    "powerdown": EXTRACTED, "wakeup": EXTRACTED,
     "core": "extracted core, RC", "det_taps": "extracted detector pair, RC",
     "model": "model, fitted on the " + EXTRACTED, "logic": "RTL and mapped netlist",
     "flow": "routed layout",

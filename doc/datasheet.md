@@ -2,7 +2,7 @@
 
 Carrune amplifies 0.1 to 2.0 GHz from a 50-ohm source into the on-chip mixer (2 kohm in parallel with 0.5 pF). The input stage is a current-reuse inverter (MP1, MN1) with a 400-ohm feedback resistor RF, which sets the input resistance. MN2, a common-source stage on the inverter's input (through CX) with the cascode MNC, and the follower MF, driven from the inverter's output Y, add their currents at RFOUT. The signal adds there while part of MN1's and MP1's channel noise cancels. The current source MPB feeds MN2's drain, so that MF carries only part of MN2's current. The bias comes from a beta multiplier with start-up whose replicas track MN2, MNC and MF, and two matched square-law detectors on capacitive taps of the input and output let a tester read the gain at DC.
 
-Unless a figure says otherwise, it comes from `signoff run signoff/carrune.toml` (and `signoff/lna_core.toml` and `signoff/det_pair.toml` for the drawn blocks' own rows) in `bash .ci/run` on a clean clone of commit b4b0cb8, with an empty HOME, on 8 cores. In that run the core and the detector pair are simulated from their extracted layouts and the bias cell, test mux and mode logic from their schematic netlists with estimated wire, pad and supply-route loads. The run folders are `build/signoff/carrune`, `build/signoff/lna_core` and `build/signoff/det_pair` of that clone. Device-level figures come from the schematic netlist of the same circuit, run by `signoff sim signoff/carrune.toml devices --corner CORNER --schematic`, and are marked as such.
+Unless a figure says otherwise, it comes from `signoff run signoff/carrune.toml` (and `signoff/lna_core.toml` and `signoff/det_pair.toml` for the drawn blocks' own rows) in `bash .ci/run` on a clean clone of commit 80cd58c, with an empty HOME, on 8 cores. In that run the core and the detector pair are simulated from their extracted layouts and the bias cell, test mux and mode logic from their schematic netlists with estimated wire, pad and supply-route loads. The run folders are `build/signoff/carrune`, `build/signoff/lna_core` and `build/signoff/det_pair` of that clone. Device-level figures come from the schematic netlist of the same circuit, run by `signoff sim signoff/carrune.toml devices --corner CORNER --schematic`, and are marked as such.
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.71 V, 85 C, high R and C), ff_cold (1.89 V, -20 C, low R and C) and ff_hot (1.71 V, 85 C, low R and C).
 
@@ -22,45 +22,49 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.7
 
 | PD | TEST_EN | TEST_SEL | Mode | ATEST_A | ATEST_B | Supply current, tt |
 |---|---|---|---|---|---|---|
-| 0 or open | 0 or open | any | normal | open | open | 8.95 mA |
-| 0 or open | 1 | 0 or open | detector | input detector, 0.61 to 0.67 V with no tone | output detector, same level | 9.01 mA |
+| 0 or open | 0 or open | any | normal | open | open | 8.94 mA |
+| 0 or open | 1 | 0 or open | detector | input detector, 0.54 to 0.62 V with no tone | output detector, same level | 8.96 mA |
 | 0 or open | 1 | 1 | bias | reference current replica, 23.3 to 43.3 uA into 0.9 V | open | |
-| 1 | any | any | power-down | open | open | 7.9 nA from VDD |
+| 1 | any | any | power-down | open | open | 7.8 nA from VDD |
 
 The power-down currents in this section count VDD alone. Holding PD high draws a further VDD / 95 kohm through its pull-down.
 
-In power-down the bias cell switches VP and IPB to VDD and VN, SU, INB, VBC and VBF to VSS, so the reference, its start-up, the core, the detectors and the replica all stop, and RFOUT falls to VSS through the mixer's load. After PD falls the part draws its supply current within 0.04% and gives its gain within 0.003 dB of their values at 13 us by 5 us, at every corner (`wakeup` bench). GAIN_LO is decoded into STEP_LO and STEP_LO_B in every mode but power-down, but no gain-step circuit uses them yet. The currents of the first three rows come from the CI run of commit b4b0cb8 (`power` bench), the power-down current from the CI run of commit 0332585 (`powerdown` bench), where the other corners read 0.86 uA (ss_cold), 5.59 uA (ss_hot), 0.005 uA (ff_cold) and 1.68 uA (ff_hot).
+In power-down the bias cell switches VP and IPB to VDD and VN, SU, INB, VBC and VBF to VSS, so the reference, its start-up, the core, the detectors and the replica all stop, and RFOUT falls to VSS through the mixer's load. After PD falls the part draws its supply current within 0.04% and gives its gain within 0.003 dB of their values at 13 us by 5 us, at every corner (`wakeup` bench). GAIN_LO is decoded into STEP_LO and STEP_LO_B in every mode but power-down, but no gain-step circuit uses them yet. The currents come from the `power` and `powerdown` benches and the levels from the `detector` bench over six samples at the five corners. In power-down the other corners read 0.86 uA (ss_cold), 5.59 uA (ss_hot), 0.005 uA (ff_cold) and 1.65 uA (ff_hot).
 
 ## Production test
 
-You measure the gain with a CW tone at 1 GHz and two DC voltmeters:
+You measure the gain with a CW tone at 1 GHz and two DC voltmeters, one on each test pin. The figures below hold for voltmeters whose input is 10 Mohm in parallel with 10 pF.
 
 1. Set detector mode (TEST_EN high, TEST_SEL low) and leave the port quiet.
-2. Wait at least 10 us after power-up or the mode change, so that the input stage's bias (time constant about 0.3 us, through RBN and CX) and the detectors have settled. Then read ATEST_A and ATEST_B (Vin,0 and Vout,0), each averaged over 1 us.
-3. Apply a tone of -30 to -22 dBm, wait 0.9 us and read both pins again (Vin,tone and Vout,tone), each averaged over 100 ns or longer. The detectors have settled by then. The input stage's bias still creeps, so G reads up to 0.015 dB above its settled value (tt and ss_cold at -30 and -22 dBm, detector bench against 2 to 3 us); a wait of 1.4 us takes that below 0.003 dB.
+2. Wait at least 10 us after power-up or the mode change, so that the input stage's bias (time constant about 0.3 us, through RBN and CX) and the detectors have settled. Then read ATEST_A and ATEST_B together (Vin,0 and Vout,0), each averaged over 20 ms.
+3. Apply a tone of -30 to -22 dBm, wait 10 us and read both pins again over 20 ms (Vin,tone and Vout,tone).
 4. Compute
 
        G = 20 log10(kin/kout) + 10 log10((Vout,tone - Vout,0) / (Vin,tone - Vin,0)) + Cmatch
 
-   with 20 log10(kin/kout) = 18.495 dB and Cmatch = +0.28 dB.
+   with 20 log10(kin/kout) = 14.896 dB and Cmatch = +0.39 dB.
 
-No trim is needed. Over the five corners, three levels (-30, -26 and -22 dBm) and six mismatch samples each, G is within -0.566 to +0.577 dB of the .ac gain (`detector` bench in the clean-clone CI run of commit 0332585, row detector_gain). At the twelve crossing corners, with 20 mismatch samples at each of the three levels, it is within -0.572 to +0.660 dB (`make crossings` on commit 50e91b2, own row detector_gain_crossing, `doc/crossings.md`). The bench runs at reltol 1e-5 and vntol 1 nV, since the shifts it reads are smaller than the default Newton tolerance (`doc/notes/detector-bench-tolerance.md`), and Cmatch is centred on it.
+A 20 ms reading spans one mains period at 50 Hz, so mains pickup averages out. Most of the pins' own noise is 1/f noise, which does not average down with longer readings, so the tone reading should follow the no-tone reading closely.
 
-The detector shifts that your voltmeters must resolve are small at the low end of the range. From the clean-clone CI run of commit b4b0cb8, at the default Newton tolerance (`detector` bench, six samples at each corner):
+No trim is needed. Without noise, G is within -0.552 to +0.673 dB of the .ac gain over the five corners, three levels (-30, -26 and -22 dBm) and six mismatch samples each (`detector` bench in the clean-clone CI run of commit 80cd58c, row detector_gain). The bench reads the tone 0.9 to 1.0 us after it starts. The input stage's bias still creeps then, and with the earlier detector pair G read there at most 0.015 dB above its value at 2 to 3 us (tt and ss_cold at -30 and -22 dBm). That comparison has not been rerun for the present pair. It runs at reltol 1e-5 and vntol 1 nV, since the shifts it reads are smaller than the default Newton tolerance (`doc/notes/detector-bench-tolerance.md`).
 
-| Corner | Input detector, -30 dBm (mV) | Output detector, -30 dBm (mV) | Input detector, -22 dBm (mV) | Output detector, -22 dBm (mV) |
-|---|---|---|---|---|
-| tt | 0.229 to 0.234 | 0.185 to 0.187 | 1.41 to 1.44 | 1.16 to 1.17 |
-| ss_cold | 0.288 to 0.296 | 0.299 to 0.304 | 1.78 to 1.83 | 1.86 to 1.89 |
-| ss_hot | 0.248 to 0.254 | 0.220 to 0.223 | 1.53 to 1.55 | 1.36 to 1.38 |
-| ff_cold | 0.215 to 0.219 | 0.123 to 0.124 | 1.34 to 1.36 | 0.773 to 0.781 |
-| ff_hot | 0.189 to 0.191 | 0.0893 to 0.0902 | 1.16 to 1.18 | 0.555 to 0.561 |
+Each reading also carries the chip's own noise, mostly 1/f noise of the two followers and their current sinks. The bench finds it with a noise analysis in detector mode with no tone, on the gain error formed from both pins with the bench's own shifts, weighted by the two 20 ms readings of the procedure. The magnitude of the error plus three standard deviations is at most 0.932 dB (own row detector_reading, every corner, level and sample), so for Gaussian noise at least 99.7% of single reading pairs give G within ±1.0 dB of the .ac gain. At ff, 1.89 V, 85 C and -30 dBm the same figure reads 0.78 dB (`signoff sim signoff/carrune.toml detector --corner ff_hot --at vdd=1.89 --at pin_dbm=-30 --samples 2` on commit 6edbf33). Over six samples:
 
-A reading error δ on a shift S moves G by about 4.34 δ/S dB. The smallest shift is 0.089 mV (output detector at ff_hot, -30 dBm), so for 0.1 dB of reading error each difference of two readings must hold to about 2 uV. At -22 dBm the same budget allows about 13 uV.
+| Corner | Shifts at -30 dBm, input and output (mV) | Shifts at -22 dBm, input and output (mV) | Standard deviation of G at -30 and -22 dBm (dB) | G less .ac gain without noise (dB) | Error plus three standard deviations (dB) |
+|---|---|---|---|---|---|
+| tt | 0.274 to 0.279, 0.525 to 0.531 | 1.72 to 1.75, 3.23 to 3.27 | 0.111 to 0.114, 0.018 | +0.300 to +0.470 | 0.81 |
+| ss_cold | 0.344 to 0.354, 0.835 to 0.853 | 2.15 to 2.21, 5.06 to 5.17 | 0.082 to 0.085, 0.013 to 0.014 | +0.420 to +0.673 | 0.93 |
+| ss_hot | 0.290 to 0.296, 0.604 to 0.615 | 1.82 to 1.86, 3.70 to 3.77 | 0.121 to 0.125, 0.019 to 0.020 | -0.025 to +0.188 | 0.56 |
+| ff_cold | 0.273 to 0.277, 0.361 to 0.367 | 1.71 to 1.73, 2.24 to 2.27 | 0.098 to 0.099, 0.016 | +0.023 to +0.145 | 0.44 |
+| ff_hot | 0.235 to 0.239, 0.258 to 0.262 | 1.48 to 1.50, 1.60 to 1.63 | 0.148 to 0.150, 0.024 | -0.552 to -0.418 | 0.93 |
+
+Your voltmeters' own error adds to these figures. A reading error δ on a shift S moves G by about 4.34 δ/S dB, so with the smallest shift, 0.235 mV (input detector at ff_hot, -30 dBm), 1 uV of error in a difference of two readings moves G by 0.018 dB.
+
+At the twelve crossing corners, with 20 mismatch samples at each of the three levels, the detector pair before this one (two output series units, followers at 35 uA, Cmatch +0.28 dB, no noise) gave -0.572 to +0.660 dB (`make crossings` on commit 50e91b2, own row detector_gain_crossing, `doc/crossings.md`). The crossings have not been rerun with the present pair.
 
 ### Detector design
 
-The two detectors are matched nfet_01v8_lvt source followers in moderate inversion at 35 uA, each with a 2 pF filter, drawn as mirror images in `det_pair`. The input tap has 15 series and 1 shunt unit capacitor. The output tap has 2 series and 14 shunt units, and RO, a res_high_po resistor of about 3.1 kohm (twice the shunt units' reactance at 1 GHz), shunts it as well. RO makes the tap ratio follow the poly and MIM corners in the same sense as the match term 20 log10 abs(1 + Γ), which is taken at the source's side of the 100 pF block, so the two cancel over the corners and no trim is needed. The schematic gives 18.495 dB for the tap ratio at tt, and the drawn pair gives 18.404 dB (`det_taps` bench of `signoff/det_pair.toml`, row tap_ratio, within 0.1 dB of the schematic). The constant Cmatch = +0.28 dB centres the whole error at the five corners. Compression at the detector levels is held by the own row detector_compression. At the crossing corners, with 20 mismatch samples at each of the three levels, the error is given in `doc/crossings.md`.
+The two detectors are matched nfet_01v8_lvt source followers near weak inversion at about 9 uA (tt), each with a 2 pF filter, drawn as mirror images in `det_pair`. The bias cell feeds the pair 0.083 of its reference current (IDET), which MT and MD turn into the followers' gate bias and the sinks copy 3.5 times. The input tap has 15 series and 1 shunt unit capacitor. The output tap has 3 series and 13 shunt units, and RO, a res_high_po resistor of about 3.1 kohm, shunts it as well. RO makes the tap ratio follow the poly and MIM corners in the same sense as the match term 20 log10 abs(1 + Γ), which is taken at the source's side of the 100 pF block, so the two cancel over the corners and no trim is needed. The tap ratio sits below the gain at every corner, so the output detector shifts at least as much as the input one, and the noise that both detectors share (MT, MD and the bias cell's reference) cancels in G. The schematic gives 14.896 dB for the tap ratio at tt, and the drawn pair gives 14.823 dB (`det_taps` bench of `signoff/det_pair.toml`, row tap_ratio, within 0.1 dB of the schematic). The constant Cmatch = +0.39 dB centres the error plus three standard deviations between ss_cold and ff_hot. Compression at the detector levels is held by the own row detector_compression. The design history is in `doc/notes/detector-reading-noise.md`.
 
 In bias mode ATEST_A carries a 1:1 copy of the reference current, with 0.9 V forced on the pin (`testmode` bench, own rows testmode_replica and testmode_open).
 
@@ -79,7 +83,7 @@ Figures from the `devices` bench at tt (1.8 V, 27 C) on the schematic netlist (`
 
 Every core device is in saturation at tt, ss_hot and ff_hot, where the same bench was run. The least margin is MNC's 0.18 V at ff_hot. From the `ac` bench on the extracted circuit at tt, RFIN sits at 0.87 V and RFOUT at 0.70 V, VBF is 1.53 V, MF's VGS 0.83 V, and the VBF replica's feed keeps 0.27 V (0.18 V at ss_cold, 0.19 V at ss_hot). The output impedance of the chip alone is 48 ohm at 1 GHz and 46 ohm at 2 GHz at tt, and 39 to 57 ohm at 1 GHz over the corners and samples.
 
-Over six mismatch samples at each of the five corners (`ac` bench, extracted core), RFOUT stays within 0.655 to 0.719 V, MN2 keeps at least 0.135 V and MNC at least 0.162 V above VDSAT. These margins are read from the nets N2 and RFOUT less the VDSAT of a meter device in the bench at MN2's gate voltage and current density and of the bias replica M17 at MNC's. On the schematic at tt they agree with the device probes within 5 mV (0.172 against 0.168 V for MN2, 0.306 against 0.309 V for MNC).
+Over six mismatch samples at each of the five corners (`ac` bench, extracted core), RFOUT stays within 0.655 to 0.719 V, MN2 keeps at least 0.134 V and MNC at least 0.162 V above VDSAT. These margins are read from the nets N2 and RFOUT less the VDSAT of a meter device in the bench at MN2's gate voltage and current density and of the bias replica M17 at MNC's. On the schematic at tt they agree with the device probes within 5 mV (0.172 against 0.168 V for MN2, 0.306 against 0.309 V for MNC).
 
 ## Noise
 
@@ -125,96 +129,113 @@ The table gives every row of the specification at each of its corners, as the le
 
 <!-- results table, written by scripts/results_table.py -->
 
-Run: bash .ci/run on a clean clone of commit b4b0cb8 (build/signoff of that clone). Verdicts: carrune: PASS; lna_core: PASS; det_pair: PASS.
+Run: bash .ci/run on a clean clone of commit 80cd58c (build/signoff of that clone). Verdicts: carrune: OPEN; lna_core: PASS; det_pair: PASS.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status | Bench | Figures from |
 |---|---|---|---|---|---|---|---|---|---|---|
 | chain_typical | at least 10 | dB | 17.64 |  |  |  |  | pass | tone | extracted core and detector pair |
-| chain | at least 10 | dB | 17.64 | 18.49 | 18.31 | 16.38 | 16.12 | pass | tone | extracted core and detector pair |
-| gain | at least 10 | dB | 16.00 | 16.68 | 16.08 | 15.06 | 14.52 | pass | ac | extracted core and detector pair |
-| s11 | at most -8 | dB | -12.02 | -13.09 | -11.30 | -10.30 | -10.02 | pass | ac | extracted core and detector pair |
+| chain | at least 10 | dB | 17.64 | 18.48 | 18.30 | 16.38 | 16.11 | pass | tone | extracted core and detector pair |
+| gain | at least 10 | dB | 15.98 | 16.66 | 16.06 | 15.05 | 14.51 | pass | ac | extracted core and detector pair |
+| s11 | at most -8 | dB | -12.04 | -13.10 | -11.30 | -10.31 | -10.03 | pass | ac | extracted core and detector pair |
 | noise_figure | at most 4 | dB | 2.92 | 2.60 | 3.77 | 2.35 | 3.56 | pass | noise | extracted core and detector pair |
 | noise_figure_typical | at most 3 | dB | 2.92 |  |  |  |  | met (stretch) | noise | extracted core and detector pair |
-| p1db | at least -20 | dBm | -10.92 | -11.79 | -12.67 | -9.11 | -10.75 | pass | p1db | extracted core and detector pair |
-| iip3 | at least -10 | dBm | 2.28 | 1.31 | -0.636 | 4.41 | 0.480 | pass | model | model, fitted on the extracted core and detector pair |
-| iip3_stretch | at least -5 | dBm | 2.28 | 1.31 | -0.636 | 4.41 | 0.480 | met (stretch) | model | model, fitted on the extracted core and detector pair |
-| model_gain | at least -0.5, at most 0.5 | dB | -4.0e-04 | -5.0e-04 | 4.0e-04 | -3.0e-04 | 1.0e-04 | pass | model | model, fitted on the extracted core and detector pair |
-| detector_gain | at least -1, at most 1 | dB | 0.186 to 0.388 | 0.429 to 0.607 | -0.068 to 0.097 | -0.057 to 0.114 | -0.571 to -0.436 | pass | detector | extracted core and detector pair |
-| power | at most 18 | mW | 16.23 |  |  |  |  | pass | power | extracted core and detector pair |
-| stability | at least 1 |  | 2.84 | 2.92 | 2.97 | 2.79 | 2.92 | pass | stability | extracted core and detector pair |
-| stability_delta | at most 1 |  | 0.905 | 0.916 | 0.923 | 0.874 | 0.890 | pass | stability | extracted core and detector pair |
+| p1db | at least -20 | dBm | -10.92 | -11.78 | -12.67 | -9.11 | -10.75 | pass | p1db | extracted core and detector pair |
+| iip3 | at least -10 | dBm | 2.27 | 1.27 | -0.646 | 4.41 | 0.486 | pass | model | model, fitted on the extracted core and detector pair |
+| iip3_stretch | at least -5 | dBm | 2.27 | 1.27 | -0.646 | 4.41 | 0.486 | met (stretch) | model | model, fitted on the extracted core and detector pair |
+| model_gain | at least -0.5, at most 0.5 | dB | -4.0e-04 | -5.0e-04 | 4.0e-04 | -4.0e-04 | 1.0e-04 | pass | model | model, fitted on the extracted core and detector pair |
+| detector_gain | at least -1, at most 1 | dB | 0.300 to 0.470 | 0.420 to 0.673 | -0.025 to 0.188 | 0.023 to 0.145 | -0.552 to -0.418 | pass | detector | extracted core and detector pair |
+| power | at most 18 | mW | 16.13 |  |  |  |  | pass | power | extracted core and detector pair |
+| stability | at least 1 |  | 2.84 | 2.93 | 2.97 | 2.79 | 2.92 | pass | stability | extracted core and detector pair |
+| stability_delta | at most 1 |  | 0.906 | 0.916 | 0.923 | 0.875 | 0.891 | pass | stability | extracted core and detector pair |
 | startup | at most 10 | us | 0 | 0 | 0 | 0 | 0 | pass | startup | extracted core and detector pair |
-| startup_current | at least 5 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | startup | extracted core and detector pair |
+| startup_current | at least 5 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | startup | extracted core and detector pair |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | pass | logic | RTL and mapped netlist |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | pass | logic | RTL and mapped netlist |
-| flow_setup | at least 0 | ns | 398.9 |  |  |  |  | pass | flow | routed layout |
-| flow_hold | at least 0 | ns | 0.232 |  |  |  |  | pass | flow | routed layout |
+| flow_setup | at least 0 | ns | 4.25 |  |  |  |  | pass | flow | routed layout |
+| flow_hold | at least 0 | ns | 0.085 |  |  |  |  | pass | flow | routed layout |
 | flow_route | at most 0 |  | 0 |  |  |  |  | pass | flow | routed layout |
-| tone_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.50 to 29.51 | 35.53 | 43.47 to 43.48 | pass | tone | extracted core and detector pair |
-| tone_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.70 to 7.71 |  |  | pass | tone | extracted core and detector pair |
-| tone_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.86 to 11.87 | pass | tone | extracted core and detector pair |
-| tone_settled | at most 2 | mV | 8.5e-03 | 1.5e-03 | 0.024 | 3.1e-03 | 0.033 | pass | tone | extracted core and detector pair |
-| ac_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | ac | extracted core and detector pair |
-| ac_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | ac | extracted core and detector pair |
-| ac_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | ac | extracted core and detector pair |
+| tone_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.50 to 29.51 | 35.53 | 43.46 to 43.47 | pass | tone | extracted core and detector pair |
+| tone_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.70 to 7.71 |  |  | pass | tone | extracted core and detector pair |
+| tone_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | tone | extracted core and detector pair |
+| tone_settled | at most 2 | mV | 7.5e-03 | 1.3e-03 | 0.022 | 2.5e-03 | 0.030 | pass | tone | extracted core and detector pair |
+| ac_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | ac | extracted core and detector pair |
+| ac_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.70 to 7.71 |  |  | pass | ac | extracted core and detector pair |
+| ac_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | ac | extracted core and detector pair |
 | ac_rfout | at least 0.55, at most 0.75 | V | 0.692 to 0.703 | 0.684 to 0.693 | 0.662 to 0.671 | 0.707 to 0.719 | 0.655 to 0.665 | pass | ac | extracted core and detector pair |
-| ac_mn2_margin | at least 0.1 | V | 0.164 to 0.182 | 0.135 to 0.152 | 0.157 to 0.175 | 0.168 to 0.186 | 0.182 to 0.201 | pass | ac | extracted core and detector pair |
+| ac_mn2_margin | at least 0.1 | V | 0.163 to 0.182 | 0.134 to 0.153 | 0.156 to 0.176 | 0.167 to 0.186 | 0.181 to 0.201 | pass | ac | extracted core and detector pair |
 | ac_mnc_margin | at least 0.1 | V | 0.297 to 0.310 | 0.370 to 0.381 | 0.232 to 0.247 | 0.335 to 0.348 | 0.162 to 0.179 | pass | ac | extracted core and detector pair |
-| noise_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | noise | extracted core and detector pair |
-| noise_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | noise | extracted core and detector pair |
-| noise_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | noise | extracted core and detector pair |
+| noise_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | noise | extracted core and detector pair |
+| noise_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.70 to 7.71 |  |  | pass | noise | extracted core and detector pair |
+| noise_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | noise | extracted core and detector pair |
 | noise_figure_mismatch | at most 4 | dB | 2.87 to 2.95 | 2.54 to 2.64 | 3.70 to 3.81 | 2.31 to 2.38 | 3.51 to 3.58 | pass | noise | extracted core and detector pair |
-| p1db_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | p1db | extracted core and detector pair |
-| p1db_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | p1db | extracted core and detector pair |
-| p1db_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | p1db | extracted core and detector pair |
-| detector_iref | at least 20, at most 50 | uA | 31.79 to 32.42 | 23.37 to 23.93 | 29.53 to 30.11 | 35.55 to 36.25 | 43.45 to 44.19 | pass | detector | extracted core and detector pair |
-| detector_idd | at least 4.5, at most 10 | mA | 8.81 to 9.44 | 6.34 to 6.94 | 7.59 to 8.11 |  |  | pass | detector | extracted core and detector pair |
-| detector_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.25 to 12.01 | 11.79 to 12.38 | pass | detector | extracted core and detector pair |
-| detector_compression | at least -0.15, at most 0.15 | dB | -0.025 to -2.8e-03 | -0.031 to -5.0e-03 | -0.060 to -6.2e-03 | -0.017 to -2.0e-03 | -0.053 to -5.9e-03 | pass | detector | extracted core and detector pair |
-| stability_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | stability | extracted core and detector pair |
-| stability_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | stability | extracted core and detector pair |
-| stability_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | stability | extracted core and detector pair |
-| stability_rfout | at least 0.55, at most 0.75 | V | 0.699 | 0.690 | 0.668 | 0.714 | 0.662 | pass | stability | extracted core and detector pair |
-| startup_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | startup | extracted core and detector pair |
-| startup_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | startup | extracted core and detector pair |
-| startup_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.87 | pass | startup | extracted core and detector pair |
+| p1db_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | p1db | extracted core and detector pair |
+| p1db_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.70 to 7.71 |  |  | pass | p1db | extracted core and detector pair |
+| p1db_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | p1db | extracted core and detector pair |
+| detector_iref | at least 20, at most 50 | uA | 31.79 to 32.42 | 23.37 to 23.93 | 29.53 to 30.11 | 35.55 to 36.25 | 43.44 to 44.18 | pass | detector | extracted core and detector pair |
+| detector_idd | at least 4.5, at most 10 | mA | 8.75 to 9.38 | 6.30 to 6.90 | 7.55 to 8.06 |  |  | pass | detector | extracted core and detector pair |
+| detector_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.20 to 11.94 | 11.71 to 12.31 | pass | detector | extracted core and detector pair |
+| detector_compression | at least -0.15, at most 0.15 | dB | -0.031 to 1.3e-03 | -0.031 to -6.6e-03 | -0.061 to -9.4e-03 | -0.013 to 0.020 | -0.031 to -0.019 | pass | detector | extracted core and detector pair |
+| detector_reading | at most 1 | dB | 0.353 to 0.811 | 0.459 to 0.929 | 0.065 to 0.562 | 0.070 to 0.443 | 0.554 to 0.932 | pass | detector | extracted core and detector pair |
+| stability_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | stability | extracted core and detector pair |
+| stability_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.71 |  |  | pass | stability | extracted core and detector pair |
+| stability_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | stability | extracted core and detector pair |
+| stability_rfout | at least 0.55, at most 0.75 | V | 0.699 | 0.690 | 0.668 | 0.714 | 0.661 | pass | stability | extracted core and detector pair |
+| startup_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | startup | extracted core and detector pair |
+| startup_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.71 |  |  | pass | startup | extracted core and detector pair |
+| startup_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | startup | extracted core and detector pair |
 | startup_leg | at most 1 | % | 3.6e-07 | 5.2e-09 | 5.8e-06 | 1.7e-08 | 1.2e-05 | pass | startup | extracted core and detector pair |
-| startup_fast | at most 10 | us | 2.06 | 1.59 | 2.50 | 1.70 | 2.56 | pass | startup | extracted core and detector pair |
-| power_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | power | extracted core and detector pair |
-| power_idd | at least 4.5, at most 10 | mA | 8.95 to 9.01 | 6.51 to 6.55 | 7.71 to 7.77 |  |  | pass | power | extracted core and detector pair |
-| power_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 to 11.49 | 11.87 to 11.95 | pass | power | extracted core and detector pair |
-| routes_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.50 | 35.53 | 43.47 | pass | routes | extracted core and detector pair |
-| routes_core_shift | at least -5, at most 5 | % | -0.084 | -9.8e-04 | -6.4e-03 | -0.375 | -0.356 | pass | routes | extracted core and detector pair |
-| testmode_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.48 | pass | testmode | extracted core and detector pair |
+| startup_fast | at most 10 | us | 2.02 | 1.61 | 2.45 | 1.67 | 2.51 | pass | startup | extracted core and detector pair |
+| power_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | power | extracted core and detector pair |
+| power_idd | at least 4.5, at most 10 | mA | 8.94 to 8.96 | 6.50 to 6.52 | 7.70 to 7.72 |  |  | pass | power | extracted core and detector pair |
+| power_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 to 11.43 | 11.85 to 11.88 | pass | power | extracted core and detector pair |
+| routes_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.50 | 35.53 | 43.46 | pass | routes | extracted core and detector pair |
+| routes_core_shift | at least -5, at most 5 | % | -0.084 | -9.0e-04 | -6.2e-03 | -0.375 | -0.356 | pass | routes | extracted core and detector pair |
+| testmode_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | testmode | extracted core and detector pair |
 | testmode_open | at least 1 |  | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | pass | testmode | extracted core and detector pair |
-| testmode_leak | at most 0.1 | uA | 6.3e-05 | 1.1e-04 | 3.6e-06 | 1.2e-05 | 1.3e-05 | pass | testmode | extracted core and detector pair |
+| testmode_leak | at most 0.1 | uA | 3.9e-06 | 5.2e-05 | 2.8e-06 | 1.6e-06 | 2.0e-05 | pass | testmode | extracted core and detector pair |
 | testmode_replica | at least -5, at most 5 | % | -0.143 | -0.227 | -0.210 | -0.071 | -0.359 | pass | testmode | extracted core and detector pair |
+| pd_current | at most 1 | uA | 7.8e-03 | 0.864 |  | 4.6e-03 |  | pass | powerdown | extracted core and detector pair |
+| pd_current_hot | at most 3 | uA |  |  | 5.59 |  | 1.65 | fail | powerdown | extracted core and detector pair |
+| pd_rfout | at most 0.05 | V | 6.0e-06 | 1.1e-07 | 2.8e-05 | 2.0e-06 | 1.4e-03 | pass | powerdown | extracted core and detector pair |
+| pd_test_pins | at most 0.05 | V | 5.9e-05 | 4.4e-05 | 8.0e-05 | 8.6e-05 | 2.4e-04 | pass | powerdown | extracted core and detector pair |
+| wakeup_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | wakeup | extracted core and detector pair |
+| wakeup_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.43 | 11.86 | pass | wakeup | extracted core and detector pair |
+| wakeup_current | at least -2, at most 2 | % | -4.8e-03 | -8.3e-03 | -0.024 | -8.8e-05 | -0.013 | pass | wakeup | extracted core and detector pair |
+| wakeup_gain | at least -0.1, at most 0.1 | dB | -1.9e-03 | -2.0e-03 | -2.7e-03 | -1.3e-03 | -2.0e-03 | pass | wakeup | extracted core and detector pair |
+| shutdown_current | at most 10 | uA | 7.33 | 7.72 | 13.88 | 6.27 | 8.38 | fail | wakeup | extracted core and detector pair |
+| logic_mapped | at most 0 |  | 0 |  |  |  |  | pass | logic | RTL and mapped netlist |
+| logic_mapped_unknowns | at most 0 |  | 0 |  |  |  |  | pass | logic | RTL and mapped netlist |
+| flow_pin_delay | at least 0 | ns | 4.25 |  |  |  |  | pass | flow | routed layout |
+| flow_overlaps | at most 0 |  | 0 |  |  |  |  | pass | flow | routed layout |
+| flow_conflicts | at most 0 |  | 0 |  |  |  |  | pass | flow | routed layout |
+| flow_routed_failures | at most 0 |  | 0 |  |  |  |  | pass | flow | routed layout |
+| flow_equivalence | at most 0 |  | 0 |  |  |  |  | pass | flow | routed layout |
 | noise_calibration | at least -0.02, at most 0.02 | dB | -1.1e-06 | -1.1e-06 | -1.2e-06 | -1.1e-06 | -1.2e-06 | pass | noise_pad | extracted core and detector pair |
 | core_gain | at least 10 | dB | 17.56 | 18.37 | 18.18 | 16.34 | 16.05 | pass | core | extracted core, RC |
 | core_idd | at least 4.5, at most 10 | mA | 8.37 | 6.10 | 7.22 |  |  | pass | core | extracted core, RC |
 | core_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 10.60 | 11.07 | pass | core | extracted core, RC |
 | core_rfout | at least 0.55, at most 0.75 | V | 0.691 | 0.683 | 0.660 | 0.705 | 0.651 | pass | core | extracted core, RC |
-| tap_ratio | at least 18.395, at most 18.595 | dB | 18.40 |  |  |  |  | pass | det_taps | extracted detector pair, RC |
-| tap_ratio_corners | at least 17.969, at most 19.301 | dB |  | 18.10 | 18.06 | 18.95 | 18.89 | pass | det_taps | extracted detector pair, RC |
+| tap_ratio | at least 14.796, at most 14.996 | dB | 14.82 |  |  |  |  | pass | det_taps | extracted detector pair, RC |
+| tap_ratio_corners | at least 14.402, at most 15.648 | dB |  | 14.54 | 14.51 | 15.33 | 15.27 | pass | det_taps | extracted detector pair, RC |
 
 <!-- end of results table -->
 
-Every row is met, the stretch rows included. The project's own rows (supply and reference currents of every bench, output level and cascode margins over mismatch, settling, test-pin leakage, the noise-figure calibration and the detector's compression) are met as well and are listed in the run's `spec/table.md`.
+Every row of the specification is met, the stretch rows included. Of the project's own rows, pd_current_hot and shutdown_current miss at ss_hot and stand in `signoff/pending`, because the mode decoder's delay cells leak there in power-down. The others (supply and reference currents of every bench, output level and cascode margins over mismatch, settling, test-pin leakage, the noise-figure calibration, the detector's compression and its reading with noise, power-down, wake-up, the logic and the flow) are met and are listed in the run's `spec/table.md`.
 
 ## Margins
 
-The pad and ESD structure of RFIN are not designed yet. The `ac` bench finds the largest extra capacitance from RFIN to ground that keeps S11 at -8 dB or better over the band, in 10 fF steps on top of the 130 fF already estimated (`rfin_margin_ff`). Over six mismatch samples it is 290 to 310 fF at ff_hot (300 fF without mismatch), the worst corner, 350 to 360 fF at ff_cold, 440 to 470 fF at ss_hot, 530 to 540 fF at tt and 610 to 640 fF at ss_cold. A pad and ESD device of up to 290 fF keeps the match at every corner and sample.
+The pad and ESD structure of RFIN are not designed yet. The `ac` bench finds the largest extra capacitance from RFIN to ground that keeps S11 at -8 dB or better over the band, in 10 fF steps on top of the 130 fF already estimated (`rfin_margin_ff`). Over six mismatch samples it is 300 to 310 fF at ff_hot (300 fF without mismatch), the worst corner, 360 fF at ff_cold, 440 to 470 fF at ss_hot, 530 to 550 fF at tt and 610 to 640 fF at ss_cold. A pad and ESD device of up to 300 fF keeps the match at every corner and sample.
 
 These figures sit near the edge of their targets in the same run:
 
 | Figure | Target | Value | Run |
 |---|---|---|---|
-| Worst S11 from 0.1 to 2.0 GHz at the source's plane, ff_hot | -10 dB or better on the drawn core | -10.02 dB | `ac` bench, row s11 |
-| RFIN capacitance margin at ff_hot, nominal and six samples | at least 300 fF | 300 fF, 290 to 310 fF over the samples | `ac` bench, figure rfin_margin_ff |
-| Tap ratio of the drawn detector pair at tt | the schematic's 18.495 dB, row tap_ratio | 18.404 dB, 0.091 dB below the schematic | `det_taps` bench of `signoff/det_pair.toml`, RC extraction |
+| Worst S11 from 0.1 to 2.0 GHz at the source's plane, ff_hot | -10 dB or better on the drawn core | -10.03 dB | `ac` bench, row s11 |
+| RFIN capacitance margin at ff_hot, nominal and six samples | at least 300 fF | 300 fF, 300 to 310 fF over the samples | `ac` bench, figure rfin_margin_ff |
+| Tap ratio of the drawn detector pair at tt | the schematic's 14.896 dB, row tap_ratio | 14.823 dB, 0.073 dB below the schematic | `det_taps` bench of `signoff/det_pair.toml`, RC extraction |
 | Noise figure at tt | stretch row noise_figure_typical | 2.92 dB, 2.87 to 2.95 dB over six samples | `noise` bench, rows noise_figure and noise_figure_mismatch |
 
-The RFIN margin's worst sample is 10 fF short of 300 fF. Each of these margins could be restored only at a cost elsewhere: the input's capacitance is set by MP1 and MN1, whose size sets the noise figure, the tap ratio would need a new tap array, and the noise figure more current against the 18 mW row.
+Each of these margins could be restored only at a cost elsewhere: the input's capacitance is set by MP1 and MN1, whose size sets the noise figure, the tap ratio would need a new tap array, and the noise figure more current against the 18 mW row.
 
 The core's own rows run on signoff's RC extraction, and every row of the whole circuit on the capacitance-only extraction. The core bench gives, on the same layout (the RC figures from `signoff run signoff/lna_core.toml` in the run above, the C-only ones from `signoff sim` of a copy of `signoff/lna_core.toml` without `parasitics = "rc"`, at commit 47cbf9f (the layout of every later commit)):
 
@@ -234,16 +255,16 @@ The `model` bench (`model/fit_model.tcl`) runs at every corner. It simulates the
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a1 (V/V) | 7.631 | 8.410 | 8.243 | 6.600 | 6.403 |
-| a3 (V/V^3) | -60.1 | -83.0 | -127.3 | -31.9 | -76.4 |
+| a1 (V/V) | 7.625 | 8.403 | 8.234 | 6.597 | 6.399 |
+| a3 (V/V^3) | -60.2 | -83.6 | -127.4 | -31.9 | -76.3 |
 | Input noise (nV/rtHz, available-voltage plane) | 0.438 | 0.405 | 0.526 | 0.379 | 0.504 |
-| Detector slopes, input and output (V/V^2) | 2.51, 2.03 | 3.14, 2.70 | 2.40, 2.07 | 2.48, 1.81 | 1.89, 1.39 |
-| Largest residual, cubic and detectors (dB) | 0.0004, 0.072 | 0.0007, 0.062 | 0.0031, 0.104 | 0.0002, 0.057 | 0.0020, 0.113 |
-| Model 1 GHz gain (dB) | 17.651 | 18.496 | 18.321 | 16.391 | 16.127 |
-| Model less transistor .ac gain (dB) | -0.0004 | -0.0005 | +0.0004 | -0.0003 | +0.0001 |
-| Model IIP3 (dBm) | 2.28 | 1.31 | -0.64 | 4.41 | 0.48 |
+| Detector slopes, input and output (V/V^2) | 3.06, 2.53 | 3.82, 3.29 | 2.87, 2.51 | 3.16, 2.35 | 2.39, 1.79 |
+| Largest residual, cubic and detectors (dB) | 0.0004, 0.077 | 0.0007, 0.142 | 0.0031, 0.076 | 0.0002, 0.067 | 0.0020, 0.035 |
+| Model 1 GHz gain (dB) | 17.645 | 18.488 | 18.311 | 16.387 | 16.121 |
+| Model less transistor .ac gain (dB) | -0.0004 | -0.0005 | +0.0004 | -0.0004 | +0.0001 |
+| Model IIP3 (dBm) | 2.27 | 1.27 | -0.65 | 4.41 | 0.49 |
 | Model less transistor noise figure (dB) | -0.005 | -0.005 | -0.006 | -0.004 | -0.006 |
-| Tester's formula on the model, less model gain (dB) | +0.37 | +0.58 | +0.12 | +0.09 | -0.44 |
+| Tester's formula on the model, less model gain (dB) | +0.39 | +0.53 | +0.11 | +0.09 | -0.46 |
 
 The gain agreement is that of the cubic's intercept, fitted on transient readings, with the .ac gain of the same corner. The model's IIP3 in this run is 0.8 to 1.9 dB above the transistors' two-tone figure at the three corners where that was run (`make iip3`, `doc/iip3.md`, which names its own run and explains the difference). The tester's formula gives on the model what it gives on the transistors (compare the detector error plot), because the model's detectors keep the slopes and tap ratios of the transistor pair.
 
@@ -303,12 +324,12 @@ The core's worst supply current is 11.07 mA, the largest `core.idd_ma` of its ow
 | lna_core | MF strap onto the rail and bars, each | VDD | via2 | 1.47 | 32 cuts | 0.046 mA/cut | 0.10 | none given |
 | lna_core | Row source strap onto the rail | VSS | via2 | 0.46 | 28 cuts | 0.016 mA/cut | 0.03 | none given |
 | lna_core | Metal4 onto metal3, stack past the Y link | VDD | via3 | 4.63 | 350 cuts | 0.013 mA/cut | 0.03 | none given |
-| det_pair | Rail on the right edge | VDD | metal3 | 0.070 | 1.0 | 0.070 mA/um | 0.01 | 0.05 |
-| det_pair | Track to each drain switch MP | VDD | metal2 | 0.070 | 0.32 | 0.22 mA/um | 0.08 | 0.34 |
-| det_pair | Stack from the track to the rail, each side | VDD | via2 | 0.070 | 1 cut | 0.070 mA/cut | 0.15 | none given |
-| det_pair | MP source onto the track, each side | VDD | via1 | 0.070 | 1 cut | 0.070 mA/cut | 0.24 | none given |
-| det_pair | Spine bus from the sinks to the port | VSS | metal2 | 0.080 | 1.8 | 0.044 mA/um | 0.02 | 0.07 |
-| det_pair | Sink sources onto the spine bus | VSS | via1 | 0.080 | 7 stripes of 5 cuts | 0.0023 mA/cut | 0.01 | none given |
+| det_pair | Rail on the right edge | VDD | metal3 | 0.019 | 1.0 | 0.019 mA/um | 0.003 | 0.014 |
+| det_pair | Track to each drain switch MP | VDD | metal2 | 0.019 | 0.32 | 0.061 mA/um | 0.022 | 0.094 |
+| det_pair | Stack from the track to the rail, each side | VDD | via2 | 0.019 | 1 cut | 0.019 mA/cut | 0.04 | none given |
+| det_pair | MP source onto the track, each side | VDD | via1 | 0.019 | 1 cut | 0.019 mA/cut | 0.067 | none given |
+| det_pair | Spine bus from the sinks to the port | VSS | metal2 | 0.022 | 1.8 | 0.012 mA/um | 0.004 | 0.019 |
+| det_pair | Sink sources onto the spine bus | VSS | via1 | 0.022 | 7 stripes of 5 cuts | 0.00063 mA/cut | 0.002 | none given |
 
 Every rail, strap and via array is inside the technology LEF's limits. The largest fractions are 0.77 (the via2 cuts under MF's drain straps) and 0.60 (the VSS rail under the last XN strap). The maintainers' estimate is exceeded on the core's VSS metal2 under the XN straps (2.60 times), on the thin VDD metal3 bars beside the Y link (up to 2.20 times) and on the VDD metal2 between the MF and MP1 straps (1.15 times). Before the metal3 bars were added, the 6 um metal2 rails carried the whole 11.07 mA at the ports, 0.66 of the LEF's figure and 2.84 times the estimate.
 
@@ -317,7 +338,7 @@ The rails could not be doubled over their whole length, for these reasons:
 - On VDD, the Y link runs on metal4 across the middle of the rail, and four Y straps, the IPB, VBP and YF straps and CF's Y strap cross it on metal3. Metal3 is therefore limited to 1.1 um bars above and below the link, 1.3 um clear of every Y shape, and metal4 to the stretch past the link's end.
 - On VSS, ten XN straps cross the rail on metal3, so metal2 carries the whole current under each one. Metal4 over the VSS rail was tried and dropped, because it added 0.7 fF to X and 0.9 fF to XN in extraction and moved S11 at ff_hot from -10.011 to -10.004 dB.
 - MF's drain bus has room for two rows of via2, so its current is spread over three 1.1 um straps placed midway between the RFOUT straps.
-- The detector pair was left as drawn. Its densities are at most 0.34 of the estimate.
+- The detector pair was left as drawn. Its currents follow IDET, now 0.083 of the reference current, and its densities are at most 0.094 of the estimate.
 
 The per-strap currents assume an even split among the straps of one device, and the densities of the stretches with bars assume that the layers are tied together along their length, as the via2 arrays under the bars do. The via1 rows inside the core's transistors are not covered by the table.
 

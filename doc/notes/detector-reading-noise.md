@@ -18,3 +18,5 @@
 Wider followers load the taps and lose more shift than they gain in noise. Less current takes the followers toward weak inversion, which raises the shift for the same tone. The third series unit brings the output shift up to the input shift or above at every corner, so the shared noise of MT and the reference cancels, and what is left is the followers and their sinks, which do not share noise.
 
 **Fix.** The output tap has 3 series and 13 shunt units (tap ratio 14.896 dB in the schematic at tt), and the bias cell's M20 feeds the detector pair 0.083 of the reference current instead of 0.3, so each follower runs at about 9 uA at tt in weak inversion. The tester reads each pin over 20 ms, one mains period at 50 Hz, and starts the tone reading 10 us after the tone is applied. Cmatch is restated to +0.39 dB, which centres the noise-inclusive figure between ss_cold and ff_hot. The own row detector_reading holds the magnitude of the noiseless error plus three standard deviations within 1.0 dB at every corner, level and sample.
+
+**Result.** In the clean-clone CI run of commit 80cd58c (extracted core and detector pair, five corners, three levels, six samples), detector_reading reads at most 0.932 dB (ff_hot and ss_cold at -30 dBm, standard deviations 0.150 and 0.085 dB), and the noiseless error spans -0.552 to +0.673 dB. At ff, 1.89 V, 85 C and -30 dBm the row reads 0.78 dB over two samples (`signoff sim signoff/carrune.toml detector --corner ff_hot --at vdd=1.89 --at pin_dbm=-30 --samples 2`, commit 6edbf33). The crossing corners have not been rerun with this pair.
