@@ -95,7 +95,7 @@ build/layout/lna_core_merged.spice: build/layout/lna_core.gds layout/lna_core_ex
 # Its generated cells sit in a folder of their own, because the core's script
 # deletes every generated cell in build/layout before it draws.
 DET_LAYOUT := build/layout/det_pair
-layout: $(DET_LAYOUT)/det_pair.gds $(DET_LAYOUT)/det_pair_merged.spice
+layout: $(DET_LAYOUT)/det_pair.gds
 
 $(DET_LAYOUT)/det_pair.gds: layout/det_pair.tcl
 	@mkdir -p $(DET_LAYOUT)
@@ -103,13 +103,6 @@ $(DET_LAYOUT)/det_pair.gds: layout/det_pair.tcl
 	  layout/det_pair.tcl </dev/null >$(DET_LAYOUT)/det_pair.log 2>&1 || true
 	@grep '^layout:' $(DET_LAYOUT)/det_pair.log || true
 	@grep -q '^layout: DRC errors 0$$' $(DET_LAYOUT)/det_pair.log && test -s $@ || { rm -f $@; echo "layout failed, see $(DET_LAYOUT)/det_pair.log" >&2; exit 1; }
-
-# Parallel fingers merged, for the chip-level simulations
-$(DET_LAYOUT)/det_pair_merged.spice: $(DET_LAYOUT)/det_pair.gds layout/det_pair_extract.tcl
-	LAYOUT_OUT=$(DET_LAYOUT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/det_pair_extract.tcl </dev/null >$(DET_LAYOUT)/det_pair_extract.log 2>&1 || true
-	@grep -q '^extract: wrote' $(DET_LAYOUT)/det_pair_extract.log && grep -q '^.subckt det_pair ' $@ || { rm -f $@; echo "extraction failed, see $(DET_LAYOUT)/det_pair_extract.log" >&2; exit 1; }
-	sed -i -E 's/ M=([0-9]+)$$/ mult=\1 m=\1/' $@
 
 # Detector pair layout picture
 plots: doc/plots/det_pair_layout.png

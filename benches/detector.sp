@@ -3,9 +3,10 @@
 .param vdd=1.8
 .param pin_dbm=-26
 
-* Tap ratio kin/kout of the detector pair at 1 GHz and tt, and the fixed match constant, in dB
-.param tap_ratio_db=14.896
-.param match_db=0.39
+* Tap ratio kin/kout of the drawn detector pair at 1 GHz and tt (RC extraction, row
+* tap_ratio of signoff/det_pair.toml), and the fixed match constant, in dB
+.param tap_ratio_db=14.813
+.param match_db=0.30
 
 .include harness.spice
 

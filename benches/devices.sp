@@ -37,6 +37,8 @@ let mnc_margin_v = v(rfout) - v(xdut.xcore.n2) - @m.xdut.xbias.xm17.msky130_fd_p
 print mn2_margin_v mnc_margin_v
 
 * Share of F - 1 for each core device at 1 GHz
+* KLU, set for every deck of this configuration, does not support the noise analysis.
+option sparse
 noise v(rfout) vsrc lin 1 1e9 1e9 1
 let source = 4 * 1.380649e-23 * 290 * 50
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / source)

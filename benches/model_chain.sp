@@ -30,9 +30,13 @@ print ac_gain_db rfin_ratio
 * Input noise on the available-voltage plane
 * The port resistor is noiseless, so inoise is the chip's own noise referred to
 * the source's open-circuit voltage, which is twice the available voltage.
+* KLU, set for every deck of this configuration, does not support the noise
+* analysis, so the sparse solver takes over for it alone.
+option sparse
 noise v(rfout) vsrc lin 1 1e9 1e9 1
 let noise_density = inoise_spectrum / 2
 print noise_density
+option klu
 
 * Single-tone sweep, each level a transient from the operating point
 * The fundamental is read over 35 to 40 ns, as in the compression bench. The levels

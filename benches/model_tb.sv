@@ -22,8 +22,8 @@ module model_tb #(
   localparam real KT0_RS = 1.380649e-23 * 290.0 * 50.0;
 
   // Tester constants of the detector formula
-  localparam real TAP_RATIO_DB = 14.896;
-  localparam real MATCH_DB = 0.39;
+  localparam real TAP_RATIO_DB = 14.813;
+  localparam real MATCH_DB = 0.30;
 
   real rfin, rfout, rfout_quiet;
   real atest_a_volts, atest_b_volts, atest_a_amps;

@@ -27,6 +27,8 @@ print iref_ua idd_ma
 * The port resistor is noiseless, so all of inoise is the chip's own. The sweep
 * steps by 50 MHz from 100 MHz, so its 19th point is 1 GHz. The spectra are in
 * noise1, while the analysis leaves its integrated plot current.
+* KLU, set for every deck of this configuration, does not support the noise analysis.
+option sparse
 noise v(rfout) vsrc lin 39 1e8 2e9 1
 setplot noise1
 let source = 4 * 1.380649e-23 * 290 * 50

@@ -13,6 +13,8 @@ btemp k_temp 0 v=temper
 .control
 op
 let kelvin = v(k_temp) + 273.15
+* KLU, set for every deck of this configuration, does not support the noise analysis.
+option sparse
 noise v(out) vsrc lin 1 1e9 1e9
 let source = 4 * 1.380649e-23 * 290 * 50
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / source)

@@ -17,7 +17,8 @@ set mj_w      0.84
 set short_l   0.15
 set ri_body   15.94
 set ri_bodies 4
-set ro_l      6.5
+set ro_w      0.42
+set ro_l      12.0
 set cb_side   10.0
 set cf_side   32.0
 set unit      1.8
@@ -218,7 +219,9 @@ set c_mn [makecell $nfet w $mn_w l $short_l nf 1 guard 1]
 set c_mc [makecell $nfet w $mc_w l $short_l nf 1 guard 1]
 set c_mp [makecell $pfet w $mp_w l $short_l nf 1 guard 1]
 set c_ri [makecell sky130_fd_pr__res_high_po_0p35 l $ri_body nx $ri_bodies snake 1 guard 1]
-set c_ro [makecell sky130_fd_pr__res_high_po_0p69 l $ro_l guard 1]
+set c_ro [makecell sky130_fd_pr__res_generic_nd w $ro_w l $ro_l guard 1]
+# The generator centres RO's terminal contacts 0.27 um beyond each end of its body.
+set ro_end [expr {$ro_l / 2.0 + 0.27}]
 set c_cb [makecell $mim w $cb_side l $cb_side]
 set c_cf [makecell $mim w $cf_side l $cf_side wmax $cf_side lmax $cf_side]
 set c_unit [makecell $mim w $unit l $unit wmin $unit lmin $unit]
@@ -315,7 +318,7 @@ puts "layout: spine wired"
 
 # Draw one detector, mirrored for the output side
 proc detector {who} {
-    global side c_cf c_mc c_mj c_mn c_mp c_ri c_ro cb_half cf_side f_left f_order f_pitch \
+    global side c_cf c_mc c_mj c_mn c_mp c_ri c_ro ro_end cb_half cf_side f_left f_order f_pitch \
         gate_row long_pitch x_strap mc_w md_nf mk_nf mn_w mp_w ms_fx ms_nf shield_dx \
         x_cb x_cf x_detin x_di x_en x_enb x_f x_gi x_mc x_md x_mj x_mk x_mn x_mp x_ms \
         x_mt x_mts x_ri x_vdd x_vss y_arr y_detin y_di y_en y_enb y_idet y_si y_sw \
@@ -515,11 +518,11 @@ proc detector {who} {
         set r_x0 [expr {$x_ri - $r_fy}]
     } else {
         set xe [expr {$x_ri + 6.42}]
-        set x_ro [expr {$xe - 5.0}]
+        set x_ro [expr {$xe - $ro_end}]
         set ye_tap [expr {$y_sw + 1.245}]
         put $c_ro RO $x_ro $ye_tap 270
         set ye_idet $ye_tap
-        set xe_idet [expr {$x_ro - 5.0}]
+        set xe_idet [expr {$x_ro - $ro_end}]
         lassign [fixed $c_ro] - - r_fx r_fy
         set r_top [expr {$ye_tap + $r_fx}]
         set r_x0 [expr {$x_ro - $r_fy}]

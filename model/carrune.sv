@@ -5,7 +5,7 @@
 module carrune #(
     // Chain, defaults from the model bench's fit at tt
     parameter real A1 = 7.625,                 // V/V on the available source voltage
-    parameter real A3 = -60.22,                // V/V^3
+    parameter real A3 = -60.30,                // V/V^3
     parameter real NOISE_DENSITY = 4.382e-10,  // V/rtHz, input-referred, available-voltage plane
     parameter real RFIN_RATIO = 1.008,         // |V(RFIN)| over the available source voltage
     parameter real RFOUT_DC = 0.699,           // V
@@ -15,8 +15,8 @@ module carrune #(
     parameter real TAP_OUT = 3.0 / 16.0,
     parameter real DET_IN_QUIET = 0.582,       // V at ATEST_A with no tone
     parameter real DET_OUT_QUIET = 0.582,      // V at ATEST_B with no tone
-    parameter real DET_IN_SLOPE = 3.062,       // V of shift per V^2 of tap amplitude
-    parameter real DET_OUT_SLOPE = 2.529,
+    parameter real DET_IN_SLOPE = 2.990,       // V of shift per V^2 of tap amplitude
+    parameter real DET_OUT_SLOPE = 2.479,
     parameter real DET_TAU_PS = 100e3,         // detector output time constant
 
     // Bias replica into ATEST_A held at 0.9 V
@@ -26,7 +26,7 @@ module carrune #(
     // Until the low-gain chain is fitted from the transistors, these are the
     // step's design value (10 dB on A1, 30 dB on A3) and not a fit.
     parameter real A1_LOW = 7.625 / 3.1623,
-    parameter real A3_LOW = -60.22 / 31.623,
+    parameter real A3_LOW = -60.30 / 31.623,
     parameter real NOISE_DENSITY_LOW = 4.382e-10,
 
     // Sampling of rfin and the noise source

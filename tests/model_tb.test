@@ -43,9 +43,9 @@ test iip3 "IIP3 5.23 dBm to 0.05 dB through the intercept proc" -body {
 } -result 1
 
 # The known-answer model's taps are the unit ratios (13.98 dB) with equal detectors, so the
-# formula's 14.896 dB tap ratio and 0.39 dB match constant add 1.31 dB to its gain.
+# formula's 14.813 dB tap ratio and 0.30 dB match constant add 1.13 dB to its gain.
 test detector "tester's formula gives the gain plus its constants over the unit ratio" -body {
-    near [dict get $figures model_detector_gain_db] 21.31 0.05
+    near [dict get $figures model_detector_gain_db] 21.13 0.05
 } -result 1
 
 set failed $::tcltest::numTests(Failed)

@@ -29,9 +29,11 @@ bottom plate on VSS} 1340 350 0 0 0.2 0.2 {}
 T {precharge to VN while disabled, minimum size} 1600 240 0 0 0.2 0.2 {}
 T {series, c1 on RFO, small for RF load} 0 950 0 0 0.2 0.2 {}
 T {shunt, c1 on VSS, sets tap ratio} 320 1050 0 0 0.2 0.2 {}
-T {about 3.1 kohm, twice the shunt units'
-reactance at 1 GHz, so kout follows the
-poly and MIM corners as the match term does} 560 680 0 0 0.2 0.2 {}
+T {n+ diffusion, about 3.3 kohm at tt, 1.7 times
+the shunt units' reactance at 1 GHz, narrow so that
+its sheet follows the active-area width of the
+device corner, and it rises 0.14 %/K, so kout
+follows process and temperature as the match term does} 560 680 0 0 0.2 0.2 {}
 T {sized to cancel follower
 gate kick at enable} 560 1010 0 0 0.2 0.2 {}
 T {drain switch, few mV drop at 9 uA} 1000 660 0 0 0.2 0.2 {}
@@ -164,7 +166,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 860 920 0 0 {name=MNO W=2 L=0.15 nf=1 mult=1 ad="
 C {sky130_fd_pr/nfet_01v8.sym} 860 1040 0 0 {name=MSO W=56 L=2 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 980 0 0 {name=MCO W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 920 0 0 {name=MJO W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 480 740 2 0 {name=RO W=0.69 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 480 740 2 0 {name=RO W=0.42 L=12 model=res_generic_nd spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 890 0 0 {name=CFO model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 830 0 0 {name=CTO[1..3] model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 830 0 0 {name=CTO[4..16] model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}

@@ -124,7 +124,7 @@ These targets are not part of CI:
 |---|---|
 | `xschem/` | leaf cells with their symbols, drawn in xschem: `lna_inv`, `lna_comb`, `lna_ref`, `bias_beta`, `det_pair`, `test_mux` |
 | `spice/` | `lna_core` (the drawn cells only, as LVS compares them) and the top level `carrune`, with the top level's wire and pad estimates |
-| `layout/` | `lna_core.tcl` and `det_pair.tcl`, the Magic scripts that draw the core and the detector pair, and their merged extractions `lna_core_extract.tcl` and `det_pair_extract.tcl` |
+| `layout/` | `lna_core.tcl` and `det_pair.tcl`, the Magic scripts that draw the core and the detector pair, and the core's merged extraction `lna_core_extract.tcl` |
 | `rtl/`, `scripts/` | mode logic `carrune_ctrl`, its Yosys mapping to sky130_fd_sc_hd, the SPICE generator, the logic bench's runner, the crossing page and results table writers (which format signoff's own verdicts) and the plot scripts |
 | `model/` | the real-number SystemVerilog model `carrune` and its per-corner fit `fit_model.tcl` |
 | `flow/` | the OpenROAD flow of carrune_ctrl: design settings, SDC, the run script, the per-corner timing, the delay cells kept through the flow and the equivalence proof against the mapped netlist |
