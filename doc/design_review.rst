@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Findings R1 to R9 come from that round and the plan was changed for each. Cases C1 to C4 come from a second reading of the plan. Findings F1 to F5 come from the review of the first circuit as built, P1 to P5 from the review of the plan for the drawn core, G1 to G7, G11 and G12 from the review of the drawn core, the model and the logic (G8 to G10 and G13 to G16 are not addressed yet and are left out of this table), H1 to H5 from the review of the rails, the bias references and the drawn detector pair, K1 from a later reading of the documents, and K2 from a noise analysis of the production test. Every run named below exists as printed figures in the named bench of ``signoff/carrune.toml`` or ``signoff/lna_core.toml``. Unless a row says otherwise, the figures come from ``signoff run signoff/carrune.toml`` with the core extracted from its layout and the other blocks as schematics. Device-level figures come from ``signoff sim signoff/carrune.toml devices --schematic``, because the extracted core's devices cannot be probed by name.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Findings R1 to R9 come from that round and the plan was changed for each. Cases C1 to C4 come from a second reading of the plan. Findings F1 to F5 come from the review of the first circuit as built, P1 to P5 from the review of the plan for the drawn core, G1 to G7, G11 and G12 from the review of the drawn core, the model and the logic (G8 to G10 and G13 to G16 are not addressed yet and are left out of this table), H1 to H5 from the review of the rails, the bias references and the drawn detector pair, K1 from a later reading of the documents, K2 from a noise analysis of the production test, and K3 from its run at 1.89 V and -20 C. Every run named below exists as printed figures in the named bench of ``signoff/carrune.toml`` or ``signoff/lna_core.toml``. Unless a row says otherwise, the figures come from ``signoff run signoff/carrune.toml`` with the core extracted from its layout and the other blocks as schematics. Device-level figures come from ``signoff sim signoff/carrune.toml devices --schematic``, because the extracted core's devices cannot be probed by name.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - G3
      - With 20 mismatch samples at -22 dBm the detector-derived gain error reached +1.064 dB at ss, 1.71 V, -20 C, low R and C, and -1.007 dB at ff, 1.71 V, 85 C, high R and C, because the match term spans -0.73 to +1.18 dB between them against one constant.
      - major
-     - The output tap is shunted by a poly resistor of about 3.1 kohm (RO, twice the reactance of the shunt units at 1 GHz), so the tap ratio follows the poly and MIM corners as the match term does, and the two cancel with no trim. The tap ratio became 18.495 dB and Cmatch +0.38 dB, both restated since (K2). The crossings run the detector bench with 20 samples at -30, -26 and -22 dBm against an own row of ±0.8 dB.
+     - The output tap is shunted by a poly resistor of about 3.1 kohm (RO, twice the reactance of the shunt units at 1 GHz), so the tap ratio follows the poly and MIM corners as the match term does, and the two cancel with no trim. The tap ratio became 18.495 dB and Cmatch +0.38 dB, both restated since (K2, K3), and RO is now an n+ diffusion resistor (K3). The crossings run the detector bench with 20 samples at -30, -26 and -22 dBm against an own row of ±0.8 dB.
      - ``make crossings``, own row ``detector_gain_crossing`` in ``benches/crossings.toml`` (``doc/crossings.md``); row ``detector_gain`` at the five corners.
    * - G4
      - The tester's tone was read 400 ns after it started, 0.05 to 0.19 dB from a 2 to 3 us reading, and the no-tone reading came from the operating point.
@@ -207,3 +207,8 @@ The plan was reviewed before design work by readers who had only the requirement
      - major
      - Output tap of 3/16 equalises the shifts, followers in weak inversion, 20 ms readings.
      - Row detector_reading.
+   * - K3
+     - Slow and typical devices at 1.89 V, -20 C read 1.15 dB; the tap tracked no device, temperature or supply.
+     - major
+     - RO is now a narrow n+ diffusion resistor; chip benches use the RC-extracted pair.
+     - Row detector_reading_cold_high_supply.

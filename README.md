@@ -19,33 +19,34 @@ Carrune is an inductorless wideband receive LNA for a software-defined radio on 
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 80cd58c with an empty HOME, on 8 cores, with the bench named. In that run `signoff run signoff/carrune.toml` simulates the core (`lna_core`) and the detector pair (`det_pair`) from the netlists extracted from their layouts (capacitance only, parallel fingers merged), and the bias, test mux and mode logic from their schematic netlists with wire, pad and supply-route estimates. `signoff/lna_core.toml` judges the core on signoff's own RC extraction, and `signoff/det_pair.toml` the detector pair's tap ratio on its RC extraction. The model's figures come from the real-number model, fitted at each corner on the same circuit. Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.71 V, 85 C, high R and C), ff_cold (1.89 V, -20 C, low R and C) and ff_hot (1.71 V, 85 C, low R and C). Where a row runs more than one sample or level, the cell gives the least and greatest value. The limits and verdicts of every row stand in the results table of `doc/datasheet.md`, which `make datasheet` writes from the run's own report.
+Every figure below comes from `bash .ci/run` on a clean clone of commit cc2fc4e with an empty HOME, on 8 cores, with the bench named. In that run `signoff run signoff/carrune.toml` simulates the core (`lna_core`) from the netlist extracted from its layout (capacitance only, parallel fingers merged), the detector pair (`det_pair`) from signoff's RC extraction of its layout, and the bias, test mux and mode logic from their schematic netlists with wire, pad and supply-route estimates. `signoff/lna_core.toml` judges the core on signoff's own RC extraction, and `signoff/det_pair.toml` the detector pair's tap ratio on its RC extraction. The model's figures come from the real-number model, fitted at each corner on the same circuit. Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.71 V, 85 C, high R and C), ff_cold (1.89 V, -20 C, low R and C) and ff_hot (1.71 V, 85 C, low R and C). Where a row runs more than one sample or level, the cell gives the least and greatest value. The mismatch samples are drawn in the order of the netlist's devices, so they are not the same draws as in runs before the detector pair took its RC extraction. The limits and verdicts of every row stand in the results table of `doc/datasheet.md`, which `make datasheet` writes from the run's own report.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | 1 GHz tone gain, whole circuit (dB) | 17.64 | 18.48 | 18.30 | 16.38 | 16.11 | tone |
-| Least gain, 0.1 to 2.0 GHz (dB) | 15.98 | 16.66 | 16.06 | 15.05 | 14.51 | ac |
-| Worst S11, 0.1 to 2.0 GHz, at the source (dB) | -12.04 | -13.10 | -11.30 | -10.31 | -10.03 | ac |
+| Least gain, 0.1 to 2.0 GHz (dB) | 15.98 | 16.65 | 16.06 | 15.05 | 14.51 | ac |
+| Worst S11, 0.1 to 2.0 GHz, at the source (dB) | -12.04 | -13.10 | -11.31 | -10.31 | -10.03 | ac |
 | Noise figure at 1 GHz, 290 K source (dB) | 2.92 | 2.60 | 3.77 | 2.35 | 3.56 | noise |
-| Noise figure, six mismatch samples (dB) | 2.87 to 2.95 | 2.54 to 2.64 | 3.70 to 3.81 | 2.31 to 2.38 | 3.51 to 3.58 | noise |
+| Noise figure, six mismatch samples (dB) | 2.86 to 2.97 | 2.53 to 2.66 | 3.69 to 3.84 | 2.32 to 2.38 | 3.51 to 3.60 | noise |
 | Input 1 dB compression at 1 GHz (dBm) | -10.92 | -11.78 | -12.67 | -9.11 | -10.75 | p1db |
-| Detector gain less .ac gain, -30 to -22 dBm, six samples (dB) | 0.30 to 0.47 | 0.42 to 0.67 | -0.03 to 0.19 | 0.02 to 0.15 | -0.55 to -0.42 | detector |
-| The same in magnitude, plus three standard deviations of the pins' own noise over two 20 ms readings (dB) | 0.35 to 0.81 | 0.46 to 0.93 | 0.07 to 0.56 | 0.07 to 0.44 | 0.55 to 0.93 | detector |
-| Compression at the detector levels, six samples (dB) | -0.031 to 0.001 | -0.031 to -0.007 | -0.061 to -0.009 | -0.013 to 0.020 | -0.031 to -0.019 | detector |
-| RFOUT DC level, six samples (V) | 0.692 to 0.703 | 0.684 to 0.693 | 0.662 to 0.671 | 0.707 to 0.719 | 0.655 to 0.665 | ac |
-| Least margin over VDSAT, MN2 and MNC, six samples (V) | 0.163, 0.297 | 0.134, 0.370 | 0.156, 0.232 | 0.167, 0.335 | 0.181, 0.162 | ac |
+| Detector gain less .ac gain, -30 to -22 dBm, six samples (dB) | 0.15 to 0.30 | 0.14 to 0.38 | -0.27 to -0.06 | 0.11 to 0.21 | -0.38 to -0.27 | detector |
+| The same in magnitude, plus three standard deviations of the pins' own noise over two 20 ms readings (dB) | 0.20 to 0.65 | 0.18 to 0.65 | 0.24 to 0.52 | 0.16 to 0.52 | 0.41 to 0.76 | detector |
+| The same at 1.89 V and -20 C (dB) | 0.46 to 0.87 | 0.40 to 0.87 | | | | detector |
+| Compression at the detector levels, six samples (dB) | -0.029 to -0.001 | -0.036 to -0.001 | -0.062 to -0.012 | -0.013 to 0.022 | -0.033 to -0.019 | detector |
+| RFOUT DC level, six samples (V) | 0.676 to 0.711 | 0.669 to 0.701 | 0.650 to 0.679 | 0.690 to 0.726 | 0.644 to 0.672 | ac |
+| Least margin over VDSAT, MN2 and MNC, six samples (V) | 0.163, 0.296 | 0.134, 0.370 | 0.157, 0.235 | 0.167, 0.333 | 0.184, 0.166 | ac |
 | Supply power, larger of normal and detector mode (mW) | 16.13 | | | | | power |
-| Least Rollett K, 10 MHz to 20 GHz | 2.84 | 2.93 | 2.97 | 2.79 | 2.92 | stability |
+| Least Rollett K, 10 MHz to 20 GHz | 2.89 | 2.98 | 3.02 | 2.84 | 2.97 | stability |
 | Bias settling after a 1 us supply ramp (us) | 2.02 | 1.61 | 2.45 | 1.67 | 2.51 | startup |
 | Reference current (uA) | 31.8 | 23.3 | 29.5 | 35.5 | 43.5 | every bench |
 | Core current shift with ten times its ground route (%) | -0.08 | -0.001 | -0.006 | -0.38 | -0.36 | routes |
-| IIP3, model (dBm) | 2.27 | 1.27 | -0.65 | 4.41 | 0.49 | model |
+| IIP3, model (dBm) | 2.27 | 1.27 | -0.65 | 4.40 | 0.48 | model |
 | Model 1 GHz gain less transistor .ac gain (dB) | -0.0004 | -0.0005 | +0.0004 | -0.0004 | +0.0001 | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | | | logic |
 | Setup and hold slack, slow and fast Liberty with 5% derate (ns); route violations | 4.25, 0.085; 0 | | | | | flow |
 | Core gain, RC extraction (dB) | 17.56 | 18.37 | 18.18 | 16.34 | 16.05 | core (`lna_core`) |
 | Core supply current, RC extraction (mA) | 8.37 | 6.10 | 7.22 | 10.60 | 11.07 | core (`lna_core`) |
-| Tap ratio of the drawn detector pair, RC extraction (dB) | 14.82 | 14.54 | 14.51 | 15.33 | 15.27 | det_taps (`det_pair`) |
+| Tap ratio of the drawn detector pair, RC extraction (dB) | 14.81 | 14.67 | 14.58 | 15.11 | 14.97 | det_taps (`det_pair`) |
 
 ## Power-down, modes and production test
 
@@ -55,8 +56,8 @@ The figures in this section come from the same run (bench named, same corners an
 |---|---|---|---|---|---|---|
 | Supply current in power-down, from VDD (uA) | 0.008 | 0.86 | 5.59 | 0.005 | 1.65 | powerdown |
 | RFOUT in power-down (mV) | 0.006 | 0.0001 | 0.028 | 0.002 | 1.4 | powerdown |
-| Gain 5 us after PD falls, less its value at 13 us (dB) | -0.0019 | -0.0020 | -0.0027 | -0.0013 | -0.0020 | wakeup |
-| Supply current 5 us after PD falls, less its value at 13 us (%) | -0.005 | -0.008 | -0.024 | -0.0001 | -0.013 | wakeup |
+| Gain 5 us after PD falls, less its value at 13 us (dB) | -0.0020 | -0.0019 | -0.0027 | -0.0039 | -0.0020 | wakeup |
+| Supply current 5 us after PD falls, less its value at 13 us (%) | -0.002 | -0.003 | -0.023 | +0.0004 | -0.013 | wakeup |
 | Supply current 1 us after PD rises (uA) | 7.3 | 7.7 | 13.9 | 6.3 | 8.4 | wakeup |
 
 The power-down current at ss_hot and the current 1 us after PD rises at ss_hot miss their rows (3 uA and 10 uA) and stand in `signoff/pending`. Most of both is the mode decoder's nine delay cells, which each draw about 0.62 uA at ss_hot in power-down. The logic bench counts no failure, unknown, conflict or overlap on the RTL and on the mapped cells, and the flow meets its pin-to-select bound (slack 4.25 ns), its break-before-make and interlock bounds (slack 0.085 ns), routes with no violation, proves the routed netlist equal to the mapped one, and counts no hazard in the routed netlist at the slow and fast corners. At the twelve crossing corners the detector pair before its output tap and current were changed gave -0.57 to +0.66 dB over 20 samples at each level, without noise (`doc/crossings.md`, commit 50e91b2). The crossings have not been rerun with the present pair. The gain step is not built, and its parts stand in `signoff/pending`.
@@ -92,7 +93,7 @@ In detector mode you read both pins once with no tone and once with a 1 GHz tone
 
     G = 20 log10(kin/kout) + 10 log10((Vout,tone - Vout,0) / (Vin,tone - Vin,0)) + Cmatch
 
-with 20 log10(kin/kout) = 14.896 dB (taps of 15/16 and 3/16 unit capacitors, the output tap shunted by about 3.1 kohm) and Cmatch = +0.39 dB. Each pin is read over 20 ms, the tone reading 10 us after the tone is applied (see the datasheet's production test).
+with 20 log10(kin/kout) = 14.813 dB (taps of 15/16 and 3/16 unit capacitors, the output tap shunted by an n+ diffusion resistor of about 3.3 kohm; the drawn pair's ratio at tt on signoff's RC extraction) and Cmatch = +0.30 dB. Each pin is read over 20 ms, the tone reading 10 us after the tone is applied (see the datasheet's production test).
 
 ## Tools
 
@@ -103,7 +104,7 @@ On a fresh machine these two commands do all the set-up and run everything:
     make sim     # netlists the cells, maps the logic, draws and extracts the core, and runs the whole circuit at tt
     make test    # the unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 
-`bash .ci/run` installs Tcl and tcllib where they are missing, checks the other tools, the kit and the flow, and calls `make test`. On a clean clone of commit 80cd58c with an empty HOME, `signoff run signoff/carrune.toml` alone took 1440 s for its rows and 545 s for its four planted faults, and the whole run 34 min 33 s of wall time on 8 cores with no other job on the machine. That is over the 20 minutes that the project aims at, and the item stands in `signoff/pending`. The detector bench's 90 runs, the model bench and the compression bench take most of the rows' time. The model bench starts three simulators at each corner, and the flow two logic simulations, so those benches take more cores than signoff's eight job slots count.
+`bash .ci/run` installs Tcl and tcllib where they are missing, checks the other tools, the kit and the flow, and calls `make test`. On a clean clone of commit cc2fc4e with an empty HOME, `signoff run signoff/carrune.toml` alone took 4052 s for its rows and 754 s for its four planted faults, and the whole run 81 min 9 s of wall time on 8 cores with no other job on the machine. That is far over the 20 minutes that the project aims at, and the item stands in `signoff/pending`. The detector bench's 126 runs take most of the rows' time. With the detector pair from signoff's RC extraction, which the chip-level benches now use, a detector run takes about twice as long as with the capacitance-only pair, and the compression bench at tt 327 s against 119 s (single runs of `signoff sim` while other runs shared the machine). The model bench starts three simulators at each corner, and the flow two logic simulations, so those benches take more cores than signoff's eight job slots count.
 
 These targets are not part of CI:
 

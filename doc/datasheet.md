@@ -2,7 +2,7 @@
 
 Carrune amplifies 0.1 to 2.0 GHz from a 50-ohm source into the on-chip mixer (2 kohm in parallel with 0.5 pF). The input stage is a current-reuse inverter (MP1, MN1) with a 400-ohm feedback resistor RF, which sets the input resistance. MN2, a common-source stage on the inverter's input (through CX) with the cascode MNC, and the follower MF, driven from the inverter's output Y, add their currents at RFOUT. The signal adds there while part of MN1's and MP1's channel noise cancels. The current source MPB feeds MN2's drain, so that MF carries only part of MN2's current. The bias comes from a beta multiplier with start-up whose replicas track MN2, MNC and MF, and two matched square-law detectors on capacitive taps of the input and output let a tester read the gain at DC.
 
-Unless a figure says otherwise, it comes from `signoff run signoff/carrune.toml` (and `signoff/lna_core.toml` and `signoff/det_pair.toml` for the drawn blocks' own rows) in `bash .ci/run` on a clean clone of commit 80cd58c, with an empty HOME, on 8 cores. In that run the core and the detector pair are simulated from their extracted layouts and the bias cell, test mux and mode logic from their schematic netlists with estimated wire, pad and supply-route loads. The run folders are `build/signoff/carrune`, `build/signoff/lna_core` and `build/signoff/det_pair` of that clone. Device-level figures come from the schematic netlist of the same circuit, run by `signoff sim signoff/carrune.toml devices --corner CORNER --schematic`, and are marked as such.
+Unless a figure says otherwise, it comes from `signoff run signoff/carrune.toml` (and `signoff/lna_core.toml` and `signoff/det_pair.toml` for the drawn blocks' own rows) in `bash .ci/run` on a clean clone of commit cc2fc4e, with an empty HOME, on 8 cores. In that run the core is simulated from the capacitance-only extraction of its layout, the detector pair from signoff's RC extraction of its layout, and the bias cell, test mux and mode logic from their schematic netlists with estimated wire, pad and supply-route loads. The run folders are `build/signoff/carrune`, `build/signoff/lna_core` and `build/signoff/det_pair` of that clone. Device-level figures come from the schematic netlist of the same circuit, run by `signoff sim signoff/carrune.toml devices --corner CORNER --schematic`, and are marked as such.
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.71 V, 85 C, high R and C), ff_cold (1.89 V, -20 C, low R and C) and ff_hot (1.71 V, 85 C, low R and C).
 
@@ -23,13 +23,13 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C), ss_hot (1.7
 | PD | TEST_EN | TEST_SEL | Mode | ATEST_A | ATEST_B | Supply current, tt |
 |---|---|---|---|---|---|---|
 | 0 or open | 0 or open | any | normal | open | open | 8.94 mA |
-| 0 or open | 1 | 0 or open | detector | input detector, 0.54 to 0.62 V with no tone | output detector, same level | 8.96 mA |
+| 0 or open | 1 | 0 or open | detector | input detector, 0.53 to 0.62 V with no tone | output detector, same level | 8.96 mA |
 | 0 or open | 1 | 1 | bias | reference current replica, 23.3 to 43.3 uA into 0.9 V | open | |
 | 1 | any | any | power-down | open | open | 7.8 nA from VDD |
 
 The power-down currents in this section count VDD alone. Holding PD high draws a further VDD / 95 kohm through its pull-down.
 
-In power-down the bias cell switches VP and IPB to VDD and VN, SU, INB, VBC and VBF to VSS, so the reference, its start-up, the core, the detectors and the replica all stop, and RFOUT falls to VSS through the mixer's load. After PD falls the part draws its supply current within 0.04% and gives its gain within 0.003 dB of their values at 13 us by 5 us, at every corner (`wakeup` bench). GAIN_LO is decoded into STEP_LO and STEP_LO_B in every mode but power-down, but no gain-step circuit uses them yet. The currents come from the `power` and `powerdown` benches and the levels from the `detector` bench over six samples at the five corners. In power-down the other corners read 0.86 uA (ss_cold), 5.59 uA (ss_hot), 0.005 uA (ff_cold) and 1.65 uA (ff_hot).
+In power-down the bias cell switches VP and IPB to VDD and VN, SU, INB, VBC and VBF to VSS, so the reference, its start-up, the core, the detectors and the replica all stop, and RFOUT falls to VSS through the mixer's load. After PD falls the part draws its supply current within 0.03% and gives its gain within 0.004 dB of their values at 13 us by 5 us, at every corner (`wakeup` bench). GAIN_LO is decoded into STEP_LO and STEP_LO_B in every mode but power-down, but no gain-step circuit uses them yet. The currents come from the `power` and `powerdown` benches and the levels from the `detector` bench over six samples at the five corners. In power-down the other corners read 0.86 uA (ss_cold), 5.59 uA (ss_hot), 0.005 uA (ff_cold) and 1.65 uA (ff_hot).
 
 ## Production test
 
@@ -37,34 +37,45 @@ You measure the gain with a CW tone at 1 GHz and two DC voltmeters, one on each 
 
 1. Set detector mode (TEST_EN high, TEST_SEL low) and leave the port quiet.
 2. Wait at least 10 us after power-up or the mode change, so that the input stage's bias (time constant about 0.3 us, through RBN and CX) and the detectors have settled. Then read ATEST_A and ATEST_B together (Vin,0 and Vout,0), each averaged over 20 ms.
-3. Apply a tone of -30 to -22 dBm, wait 10 us and read both pins again over 20 ms (Vin,tone and Vout,tone).
+3. Apply a tone of -30 to -22 dBm as the no-tone reading ends, wait 10 us and read both pins again over 20 ms (Vin,tone and Vout,tone). The noise results below assume this timing. The spread of G grows with the gap between the two readings: at ff_hot and -30 dBm its standard deviation is 0.151 dB with the tone reading starting 10 us after the no-tone reading ends, 0.154 dB with a 1 ms gap, 0.178 dB (18% more) with a 10 ms gap and 0.251 dB with a 100 ms gap (the bench's noise spectrum at ff_hot, sample 1, weighted for each gap, on the circuit of commit cc2fc4e).
 4. Compute
 
        G = 20 log10(kin/kout) + 10 log10((Vout,tone - Vout,0) / (Vin,tone - Vin,0)) + Cmatch
 
-   with 20 log10(kin/kout) = 14.896 dB and Cmatch = +0.39 dB.
+   with 20 log10(kin/kout) = 14.813 dB and Cmatch = +0.30 dB.
 
 A 20 ms reading spans one mains period at 50 Hz, so mains pickup averages out. Most of the pins' own noise is 1/f noise, which does not average down with longer readings, so the tone reading should follow the no-tone reading closely.
 
-No trim is needed. Without noise, G is within -0.552 to +0.673 dB of the .ac gain over the five corners, three levels (-30, -26 and -22 dBm) and six mismatch samples each (`detector` bench in the clean-clone CI run of commit 80cd58c, row detector_gain). The bench reads the tone 0.9 to 1.0 us after it starts. The input stage's bias still creeps then, and with the earlier detector pair G read there at most 0.015 dB above its value at 2 to 3 us (tt and ss_cold at -30 and -22 dBm). That comparison has not been rerun for the present pair. It runs at reltol 1e-5 and vntol 1 nV, since the shifts it reads are smaller than the default Newton tolerance (`doc/notes/detector-bench-tolerance.md`).
+No trim is needed. Without noise, G is within -0.381 to +0.591 dB of the .ac gain over the five corners and over slow and typical devices at 1.89 V and -20 C, three levels (-30, -26 and -22 dBm) and six mismatch samples each (`detector` bench in the clean-clone CI run of commit cc2fc4e, row detector_gain and the runs of row detector_reading_cold_high_supply). The bench reads the tone 0.9 to 1.0 us after it starts. The input stage's bias still creeps then, and with an earlier detector pair G read there at most 0.015 dB above its value at 2 to 3 us (tt and ss_cold at -30 and -22 dBm). That comparison has not been rerun for the present pair. It runs at reltol 1e-5 and vntol 1 nV, since the shifts it reads are smaller than the default Newton tolerance (`doc/notes/detector-bench-tolerance.md`).
 
-Each reading also carries the chip's own noise, mostly 1/f noise of the two followers and their current sinks. The bench finds it with a noise analysis in detector mode with no tone, on the gain error formed from both pins with the bench's own shifts, weighted by the two 20 ms readings of the procedure. The magnitude of the error plus three standard deviations is at most 0.932 dB (own row detector_reading, every corner, level and sample), so for Gaussian noise at least 99.7% of single reading pairs give G within ±1.0 dB of the .ac gain. At ff, 1.89 V, 85 C and -30 dBm the same figure reads 0.78 dB (`signoff sim signoff/carrune.toml detector --corner ff_hot --at vdd=1.89 --at pin_dbm=-30 --samples 2` on commit 6edbf33). Over six samples:
+Each reading also carries the chip's own noise, mostly 1/f noise of the two followers and their current sinks. The bench finds it with a noise analysis in detector mode with no tone, on the gain error formed from both pins with the bench's own shifts, weighted by the two 20 ms readings of the procedure. In the same run the magnitude of the error plus three standard deviations is at most 0.875 dB over the seven conditions of the first table below, three levels and six samples each (own rows detector_reading and detector_reading_cold_high_supply). At -30 dBm, where the noise is largest, it is at most 0.676 dB over six samples at each of the six other combinations of slow, typical and fast devices with 1.71 or 1.89 V and -20 or 85 C (second table; `signoff sim signoff/carrune.toml detector --corner CORNER --at pin_dbm=-30 --at vdd=V --at temp=T` on the circuit of commit cc2fc4e). Those six were not run at -26 and -22 dBm. So at the conditions run, and for Gaussian noise, at least 99.7% of single reading pairs give G within ±1.0 dB of the .ac gain.
 
-| Corner | Shifts at -30 dBm, input and output (mV) | Shifts at -22 dBm, input and output (mV) | Standard deviation of G at -30 and -22 dBm (dB) | G less .ac gain without noise (dB) | Error plus three standard deviations (dB) |
+| Condition, six samples | Shifts at -30 dBm, input and output (mV) | Shifts at -22 dBm, input and output (mV) | Standard deviation of G at -30 and -22 dBm (dB) | G less .ac gain without noise, three levels (dB) | Error plus three standard deviations (dB) |
 |---|---|---|---|---|---|
-| tt | 0.274 to 0.279, 0.525 to 0.531 | 1.72 to 1.75, 3.23 to 3.27 | 0.111 to 0.114, 0.018 | +0.300 to +0.470 | 0.81 |
-| ss_cold | 0.344 to 0.354, 0.835 to 0.853 | 2.15 to 2.21, 5.06 to 5.17 | 0.082 to 0.085, 0.013 to 0.014 | +0.420 to +0.673 | 0.93 |
-| ss_hot | 0.290 to 0.296, 0.604 to 0.615 | 1.82 to 1.86, 3.70 to 3.77 | 0.121 to 0.125, 0.019 to 0.020 | -0.025 to +0.188 | 0.56 |
-| ff_cold | 0.273 to 0.277, 0.361 to 0.367 | 1.71 to 1.73, 2.24 to 2.27 | 0.098 to 0.099, 0.016 | +0.023 to +0.145 | 0.44 |
-| ff_hot | 0.235 to 0.239, 0.258 to 0.262 | 1.48 to 1.50, 1.60 to 1.63 | 0.148 to 0.150, 0.024 | -0.552 to -0.418 | 0.93 |
+| tt | 0.267 to 0.275, 0.508 to 0.519 | 1.67 to 1.73, 3.13 to 3.20 | 0.113 to 0.118, 0.018 to 0.019 | +0.150 to +0.301 | 0.65 |
+| ss_cold | 0.331 to 0.348, 0.779 to 0.805 | 2.07 to 2.18, 4.73 to 4.89 | 0.083 to 0.089, 0.013 to 0.014 | +0.136 to +0.384 | 0.65 |
+| ss_hot | 0.282 to 0.292, 0.575 to 0.592 | 1.78 to 1.84, 3.53 to 3.63 | 0.122 to 0.128, 0.019 to 0.020 | -0.266 to -0.058 | 0.52 |
+| ff_cold | 0.264 to 0.273, 0.371 to 0.377 | 1.66 to 1.71, 2.30 to 2.34 | 0.099 to 0.104, 0.016 to 0.017 | +0.114 to +0.206 | 0.52 |
+| ff_hot | 0.230 to 0.236, 0.272 to 0.275 | 1.45 to 1.48, 1.69 to 1.71 | 0.148 to 0.153, 0.024 | -0.381 to -0.275 | 0.76 |
+| ss, 1.89 V, -20 C, high R and C | 0.315 to 0.331, 0.811 to 0.835 | 1.97 to 2.07, 4.93 to 5.08 | 0.089 to 0.095, 0.014 to 0.015 | +0.352 to +0.591 | 0.88 |
+| tt, 1.89 V, -20 C | 0.283 to 0.294, 0.590 to 0.603 | 1.77 to 1.84, 3.62 to 3.70 | 0.096 to 0.101, 0.015 to 0.016 | +0.409 to +0.565 | 0.87 |
 
-Your voltmeters' own error adds to these figures. A reading error δ on a shift S moves G by about 4.34 δ/S dB, so with the smallest shift, 0.235 mV (input detector at ff_hot, -30 dBm), 1 uV of error in a difference of two readings moves G by 0.018 dB.
+| Condition, -30 dBm only, six samples | Shifts, input and output (mV) | Standard deviation of G (dB) | G less .ac gain without noise (dB) | Error plus three standard deviations (dB) |
+|---|---|---|---|---|
+| tt, 1.71 V, -20 C | 0.296 to 0.307, 0.572 to 0.585 | 0.091 to 0.096 | +0.313 to +0.390 | 0.68 |
+| tt, 1.71 V, 85 C | 0.251 to 0.258, 0.424 to 0.433 | 0.134 to 0.139 | -0.097 to -0.032 | 0.50 |
+| tt, 1.89 V, 85 C | 0.241 to 0.248, 0.439 to 0.448 | 0.141 to 0.146 | +0.066 to +0.125 | 0.56 |
+| ss, 1.89 V, 85 C, high R and C | 0.270 to 0.279, 0.599 to 0.615 | 0.129 to 0.136 | +0.028 to +0.116 | 0.52 |
+| ff, 1.71 V, -20 C, low R and C | 0.274 to 0.284, 0.362 to 0.368 | 0.096 to 0.101 | +0.019 to +0.062 | 0.36 |
+| ff, 1.89 V, 85 C, low R and C | 0.222 to 0.228, 0.281 to 0.285 | 0.151 to 0.156 | -0.179 to -0.135 | 0.64 |
 
-At the twelve crossing corners, with 20 mismatch samples at each of the three levels, the detector pair before this one (two output series units, followers at 35 uA, Cmatch +0.28 dB, no noise) gave -0.572 to +0.660 dB (`make crossings` on commit 50e91b2, own row detector_gain_crossing, `doc/crossings.md`). The crossings have not been rerun with the present pair.
+Your voltmeters' own error adds to these figures. A reading error δ on a shift S moves G by about 4.34 δ/S dB, so with the smallest shift, 0.222 mV (input detector at ff, 1.89 V, 85 C, -30 dBm), 1 uV of error in a difference of two readings moves G by 0.020 dB.
+
+At the twelve crossing corners, with 20 mismatch samples at each of the three levels, an earlier detector pair (two output series units, followers at 35 uA, a poly RO, Cmatch +0.28 dB, no noise) gave -0.572 to +0.660 dB (`make crossings` on commit 50e91b2, own row detector_gain_crossing, `doc/crossings.md`). The crossings have not been rerun with the present pair.
 
 ### Detector design
 
-The two detectors are matched nfet_01v8_lvt source followers near weak inversion at about 9 uA (tt), each with a 2 pF filter, drawn as mirror images in `det_pair`. The bias cell feeds the pair 0.083 of its reference current (IDET), which MT and MD turn into the followers' gate bias and the sinks copy 3.5 times. The input tap has 15 series and 1 shunt unit capacitor. The output tap has 3 series and 13 shunt units, and RO, a res_high_po resistor of about 3.1 kohm, shunts it as well. RO makes the tap ratio follow the poly and MIM corners in the same sense as the match term 20 log10 abs(1 + Γ), which is taken at the source's side of the 100 pF block, so the two cancel over the corners and no trim is needed. The tap ratio sits below the gain at every corner, so the output detector shifts at least as much as the input one, and the noise that both detectors share (MT, MD and the bias cell's reference) cancels in G. The schematic gives 14.896 dB for the tap ratio at tt, and the drawn pair gives 14.823 dB (`det_taps` bench of `signoff/det_pair.toml`, row tap_ratio, within 0.1 dB of the schematic). The constant Cmatch = +0.39 dB centres the error plus three standard deviations between ss_cold and ff_hot. Compression at the detector levels is held by the own row detector_compression. The design history is in `doc/notes/detector-reading-noise.md`.
+The two detectors are matched nfet_01v8_lvt source followers near weak inversion at about 9 uA (tt), each with a 2 pF filter, drawn as mirror images in `det_pair`. The bias cell feeds the pair 0.083 of its reference current (IDET), which MT and MD turn into the followers' gate bias and the sinks copy 3.5 times. The input tap has 15 series and 1 shunt unit capacitor. The output tap has 3 series and 13 shunt units, and RO shunts it as well. RO is an n+ diffusion resistor 0.42 um wide and 12 um long, about 3.3 kohm at tt in the schematic. Its sheet follows the resistor corner and rises 0.14%/K, and at this width it follows the active-area width of the device corner too, so the tap ratio moves with the devices, the temperature and the resistor and capacitor corners in the same sense as the match term 20 log10 abs(1 + Γ), which is taken at the source's side of the 100 pF block. The two cancel over the corners, and no trim is needed. The tap ratio sits below the gain at every corner, so the output detector shifts at least as much as the input one, and the noise that both detectors share (MT, MD and the bias cell's reference) cancels in G. The constant 20 log10(kin/kout) = 14.813 dB is the drawn pair's ratio at tt on signoff's RC extraction (`det_taps` bench of `signoff/det_pair.toml`, row tap_ratio). The schematic gives 15.153 dB, because it leaves out the resistance of RO's two single n+ contacts and their wiring, which lowers the ratio by 0.24 dB against a capacitance-only extraction of the same layout (the `det_taps` deck run in plain ngspice at tt without mismatch on both extractions). The chip-level benches therefore simulate the detector pair from signoff's RC extraction. The constant Cmatch = +0.30 dB was set to centre the error plus three standard deviations between ff_hot and ss at 1.89 V and -20 C in two-sample runs at -30 dBm; in the run named at the top of this page the two read at most 0.764 and 0.875 dB. Compression at the detector levels is held by the own row detector_compression. The design history is in `doc/notes/detector-reading-noise.md` and `doc/notes/detector-reading-supply-temperature.md`.
 
 In bias mode ATEST_A carries a 1:1 copy of the reference current, with 0.9 V forced on the pin (`testmode` bench, own rows testmode_replica and testmode_open).
 
@@ -129,24 +140,24 @@ The table gives every row of the specification at each of its corners, as the le
 
 <!-- results table, written by scripts/results_table.py -->
 
-Run: bash .ci/run on a clean clone of commit 80cd58c (build/signoff of that clone). Verdicts: carrune: OPEN; lna_core: PASS; det_pair: PASS.
+Run: bash .ci/run on a clean clone of commit cc2fc4e (build/signoff of that clone). Verdicts: carrune: OPEN; lna_core: PASS; det_pair: PASS.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status | Bench | Figures from |
 |---|---|---|---|---|---|---|---|---|---|---|
 | chain_typical | at least 10 | dB | 17.64 |  |  |  |  | pass | tone | extracted core and detector pair |
 | chain | at least 10 | dB | 17.64 | 18.48 | 18.30 | 16.38 | 16.11 | pass | tone | extracted core and detector pair |
-| gain | at least 10 | dB | 15.98 | 16.66 | 16.06 | 15.05 | 14.51 | pass | ac | extracted core and detector pair |
-| s11 | at most -8 | dB | -12.04 | -13.10 | -11.30 | -10.31 | -10.03 | pass | ac | extracted core and detector pair |
+| gain | at least 10 | dB | 15.98 | 16.65 | 16.06 | 15.05 | 14.51 | pass | ac | extracted core and detector pair |
+| s11 | at most -8 | dB | -12.04 | -13.10 | -11.31 | -10.31 | -10.03 | pass | ac | extracted core and detector pair |
 | noise_figure | at most 4 | dB | 2.92 | 2.60 | 3.77 | 2.35 | 3.56 | pass | noise | extracted core and detector pair |
 | noise_figure_typical | at most 3 | dB | 2.92 |  |  |  |  | met (stretch) | noise | extracted core and detector pair |
 | p1db | at least -20 | dBm | -10.92 | -11.78 | -12.67 | -9.11 | -10.75 | pass | p1db | extracted core and detector pair |
-| iip3 | at least -10 | dBm | 2.27 | 1.27 | -0.646 | 4.41 | 0.486 | pass | model | model, fitted on the extracted core and detector pair |
-| iip3_stretch | at least -5 | dBm | 2.27 | 1.27 | -0.646 | 4.41 | 0.486 | met (stretch) | model | model, fitted on the extracted core and detector pair |
+| iip3 | at least -10 | dBm | 2.27 | 1.27 | -0.649 | 4.40 | 0.480 | pass | model | model, fitted on the extracted core and detector pair |
+| iip3_stretch | at least -5 | dBm | 2.27 | 1.27 | -0.649 | 4.40 | 0.480 | met (stretch) | model | model, fitted on the extracted core and detector pair |
 | model_gain | at least -0.5, at most 0.5 | dB | -4.0e-04 | -5.0e-04 | 4.0e-04 | -4.0e-04 | 1.0e-04 | pass | model | model, fitted on the extracted core and detector pair |
-| detector_gain | at least -1, at most 1 | dB | 0.300 to 0.470 | 0.420 to 0.673 | -0.025 to 0.188 | 0.023 to 0.145 | -0.552 to -0.418 | pass | detector | extracted core and detector pair |
+| detector_gain | at least -1, at most 1 | dB | 0.150 to 0.301 | 0.136 to 0.384 | -0.266 to -0.058 | 0.114 to 0.206 | -0.381 to -0.275 | pass | detector | extracted core and detector pair |
 | power | at most 18 | mW | 16.13 |  |  |  |  | pass | power | extracted core and detector pair |
-| stability | at least 1 |  | 2.84 | 2.93 | 2.97 | 2.79 | 2.92 | pass | stability | extracted core and detector pair |
-| stability_delta | at most 1 |  | 0.906 | 0.916 | 0.923 | 0.875 | 0.891 | pass | stability | extracted core and detector pair |
+| stability | at least 1 |  | 2.89 | 2.98 | 3.02 | 2.84 | 2.97 | pass | stability | extracted core and detector pair |
+| stability_delta | at most 1 |  | 0.904 | 0.914 | 0.921 | 0.873 | 0.889 | pass | stability | extracted core and detector pair |
 | startup | at most 10 | us | 0 | 0 | 0 | 0 | 0 | pass | startup | extracted core and detector pair |
 | startup_current | at least 5 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | startup | extracted core and detector pair |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | pass | logic | RTL and mapped netlist |
@@ -157,25 +168,26 @@ Run: bash .ci/run on a clean clone of commit 80cd58c (build/signoff of that clon
 | tone_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.50 to 29.51 | 35.53 | 43.46 to 43.47 | pass | tone | extracted core and detector pair |
 | tone_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.70 to 7.71 |  |  | pass | tone | extracted core and detector pair |
 | tone_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | tone | extracted core and detector pair |
-| tone_settled | at most 2 | mV | 7.5e-03 | 1.3e-03 | 0.022 | 2.5e-03 | 0.030 | pass | tone | extracted core and detector pair |
+| tone_settled | at most 2 | mV | 7.5e-03 | 1.3e-03 | 0.022 | 2.6e-03 | 0.030 | pass | tone | extracted core and detector pair |
 | ac_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | ac | extracted core and detector pair |
 | ac_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.70 to 7.71 |  |  | pass | ac | extracted core and detector pair |
 | ac_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | ac | extracted core and detector pair |
-| ac_rfout | at least 0.55, at most 0.75 | V | 0.692 to 0.703 | 0.684 to 0.693 | 0.662 to 0.671 | 0.707 to 0.719 | 0.655 to 0.665 | pass | ac | extracted core and detector pair |
-| ac_mn2_margin | at least 0.1 | V | 0.163 to 0.182 | 0.134 to 0.153 | 0.156 to 0.176 | 0.167 to 0.186 | 0.181 to 0.201 | pass | ac | extracted core and detector pair |
-| ac_mnc_margin | at least 0.1 | V | 0.297 to 0.310 | 0.370 to 0.381 | 0.232 to 0.247 | 0.335 to 0.348 | 0.162 to 0.179 | pass | ac | extracted core and detector pair |
+| ac_rfout | at least 0.55, at most 0.75 | V | 0.676 to 0.711 | 0.669 to 0.701 | 0.650 to 0.679 | 0.690 to 0.726 | 0.644 to 0.672 | pass | ac | extracted core and detector pair |
+| ac_mn2_margin | at least 0.1 | V | 0.163 to 0.182 | 0.134 to 0.151 | 0.157 to 0.175 | 0.167 to 0.186 | 0.184 to 0.202 | pass | ac | extracted core and detector pair |
+| ac_mnc_margin | at least 0.1 | V | 0.296 to 0.316 | 0.370 to 0.387 | 0.235 to 0.251 | 0.333 to 0.354 | 0.166 to 0.182 | pass | ac | extracted core and detector pair |
 | noise_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | noise | extracted core and detector pair |
 | noise_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.70 to 7.71 |  |  | pass | noise | extracted core and detector pair |
 | noise_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | noise | extracted core and detector pair |
-| noise_figure_mismatch | at most 4 | dB | 2.87 to 2.95 | 2.54 to 2.64 | 3.70 to 3.81 | 2.31 to 2.38 | 3.51 to 3.58 | pass | noise | extracted core and detector pair |
+| noise_figure_mismatch | at most 4 | dB | 2.86 to 2.97 | 2.53 to 2.66 | 3.69 to 3.84 | 2.32 to 2.38 | 3.51 to 3.60 | pass | noise | extracted core and detector pair |
 | p1db_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | p1db | extracted core and detector pair |
 | p1db_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.70 to 7.71 |  |  | pass | p1db | extracted core and detector pair |
 | p1db_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | p1db | extracted core and detector pair |
-| detector_iref | at least 20, at most 50 | uA | 31.79 to 32.42 | 23.37 to 23.93 | 29.53 to 30.11 | 35.55 to 36.25 | 43.44 to 44.18 | pass | detector | extracted core and detector pair |
-| detector_idd | at least 4.5, at most 10 | mA | 8.75 to 9.38 | 6.30 to 6.90 | 7.55 to 8.06 |  |  | pass | detector | extracted core and detector pair |
-| detector_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.20 to 11.94 | 11.71 to 12.31 | pass | detector | extracted core and detector pair |
-| detector_compression | at least -0.15, at most 0.15 | dB | -0.031 to 1.3e-03 | -0.031 to -6.6e-03 | -0.061 to -9.4e-03 | -0.013 to 0.020 | -0.031 to -0.019 | pass | detector | extracted core and detector pair |
-| detector_reading | at most 1 | dB | 0.353 to 0.811 | 0.459 to 0.929 | 0.065 to 0.562 | 0.070 to 0.443 | 0.554 to 0.932 | pass | detector | extracted core and detector pair |
+| detector_iref | at least 20, at most 50 | uA | 30.06 to 32.64 | 21.89 to 24.03 | 28.03 to 30.28 | 33.55 to 36.53 | 41.41 to 44.55 | pass | detector | extracted core and detector pair |
+| detector_idd | at least 4.5, at most 10 | mA | 8.62 to 9.34 | 6.23 to 6.88 | 7.43 to 8.05 |  |  | pass | detector | extracted core and detector pair |
+| detector_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.04 to 11.86 | 11.49 to 12.24 | pass | detector | extracted core and detector pair |
+| detector_compression | at least -0.15, at most 0.15 | dB | -0.029 to -1.1e-03 | -0.036 to -5.2e-04 | -0.062 to -0.012 | -0.013 to 0.022 | -0.033 to -0.019 | pass | detector | extracted core and detector pair |
+| detector_reading | at most 1 | dB | 0.204 to 0.654 | 0.177 to 0.650 | 0.239 to 0.521 | 0.162 to 0.518 | 0.412 to 0.764 | pass | detector | extracted core and detector pair |
+| detector_reading_cold_high_supply | at most 1 | dB | 0.455 to 0.868 | 0.395 to 0.875 |  |  |  | pass | detector | extracted core and detector pair |
 | stability_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | stability | extracted core and detector pair |
 | stability_idd | at least 4.5, at most 10 | mA | 8.94 | 6.50 | 7.71 |  |  | pass | stability | extracted core and detector pair |
 | stability_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 | 11.85 | pass | stability | extracted core and detector pair |
@@ -189,20 +201,20 @@ Run: bash .ci/run on a clean clone of commit 80cd58c (build/signoff of that clon
 | power_idd | at least 4.5, at most 10 | mA | 8.94 to 8.96 | 6.50 to 6.52 | 7.70 to 7.72 |  |  | pass | power | extracted core and detector pair |
 | power_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.41 to 11.43 | 11.85 to 11.88 | pass | power | extracted core and detector pair |
 | routes_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.50 | 35.53 | 43.46 | pass | routes | extracted core and detector pair |
-| routes_core_shift | at least -5, at most 5 | % | -0.084 | -9.0e-04 | -6.2e-03 | -0.375 | -0.356 | pass | routes | extracted core and detector pair |
+| routes_core_shift | at least -5, at most 5 | % | -0.084 | -9.4e-04 | -6.2e-03 | -0.375 | -0.356 | pass | routes | extracted core and detector pair |
 | testmode_iref | at least 20, at most 50 | uA | 31.76 | 23.31 | 29.51 | 35.53 | 43.47 | pass | testmode | extracted core and detector pair |
 | testmode_open | at least 1 |  | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | pass | testmode | extracted core and detector pair |
-| testmode_leak | at most 0.1 | uA | 3.9e-06 | 5.2e-05 | 2.8e-06 | 1.6e-06 | 2.0e-05 | pass | testmode | extracted core and detector pair |
+| testmode_leak | at most 0.1 | uA | 2.7e-06 | 5.4e-05 | 2.1e-06 | 2.5e-06 | 1.8e-05 | pass | testmode | extracted core and detector pair |
 | testmode_replica | at least -5, at most 5 | % | -0.143 | -0.227 | -0.210 | -0.071 | -0.359 | pass | testmode | extracted core and detector pair |
 | pd_current | at most 1 | uA | 7.8e-03 | 0.864 |  | 4.6e-03 |  | pass | powerdown | extracted core and detector pair |
 | pd_current_hot | at most 3 | uA |  |  | 5.59 |  | 1.65 | fail | powerdown | extracted core and detector pair |
 | pd_rfout | at most 0.05 | V | 6.0e-06 | 1.1e-07 | 2.8e-05 | 2.0e-06 | 1.4e-03 | pass | powerdown | extracted core and detector pair |
 | pd_test_pins | at most 0.05 | V | 5.9e-05 | 4.4e-05 | 8.0e-05 | 8.6e-05 | 2.4e-04 | pass | powerdown | extracted core and detector pair |
 | wakeup_idd | at least 4.5, at most 10 | mA | 8.95 | 6.51 | 7.71 |  |  | pass | wakeup | extracted core and detector pair |
-| wakeup_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.43 | 11.86 | pass | wakeup | extracted core and detector pair |
-| wakeup_current | at least -2, at most 2 | % | -4.8e-03 | -8.3e-03 | -0.024 | -8.8e-05 | -0.013 | pass | wakeup | extracted core and detector pair |
-| wakeup_gain | at least -0.1, at most 0.1 | dB | -1.9e-03 | -2.0e-03 | -2.7e-03 | -1.3e-03 | -2.0e-03 | pass | wakeup | extracted core and detector pair |
-| shutdown_current | at most 10 | uA | 7.33 | 7.72 | 13.88 | 6.27 | 8.38 | fail | wakeup | extracted core and detector pair |
+| wakeup_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 11.42 | 11.86 | pass | wakeup | extracted core and detector pair |
+| wakeup_current | at least -2, at most 2 | % | -2.2e-03 | -3.0e-03 | -0.023 | 3.5e-04 | -0.013 | pass | wakeup | extracted core and detector pair |
+| wakeup_gain | at least -0.1, at most 0.1 | dB | -2.0e-03 | -1.9e-03 | -2.7e-03 | -3.9e-03 | -2.0e-03 | pass | wakeup | extracted core and detector pair |
+| shutdown_current | at most 10 | uA | 7.33 | 7.72 | 13.88 | 6.24 | 8.38 | fail | wakeup | extracted core and detector pair |
 | logic_mapped | at most 0 |  | 0 |  |  |  |  | pass | logic | RTL and mapped netlist |
 | logic_mapped_unknowns | at most 0 |  | 0 |  |  |  |  | pass | logic | RTL and mapped netlist |
 | flow_pin_delay | at least 0 | ns | 4.25 |  |  |  |  | pass | flow | routed layout |
@@ -215,8 +227,8 @@ Run: bash .ci/run on a clean clone of commit 80cd58c (build/signoff of that clon
 | core_idd | at least 4.5, at most 10 | mA | 8.37 | 6.10 | 7.22 |  |  | pass | core | extracted core, RC |
 | core_idd_fast | at least 4.5, at most 15 | mA |  |  |  | 10.60 | 11.07 | pass | core | extracted core, RC |
 | core_rfout | at least 0.55, at most 0.75 | V | 0.691 | 0.683 | 0.660 | 0.705 | 0.651 | pass | core | extracted core, RC |
-| tap_ratio | at least 14.796, at most 14.996 | dB | 14.82 |  |  |  |  | pass | det_taps | extracted detector pair, RC |
-| tap_ratio_corners | at least 14.402, at most 15.648 | dB |  | 14.54 | 14.51 | 15.33 | 15.27 | pass | det_taps | extracted detector pair, RC |
+| tap_ratio | at least 14.713, at most 14.913 | dB | 14.81 |  |  |  |  | pass | det_taps | extracted detector pair, RC |
+| tap_ratio_corners | at least 14.483, at most 15.212 | dB |  | 14.67 | 14.58 | 15.11 | 14.97 | pass | det_taps | extracted detector pair, RC |
 
 <!-- end of results table -->
 
@@ -232,12 +244,11 @@ These figures sit near the edge of their targets in the same run:
 |---|---|---|---|
 | Worst S11 from 0.1 to 2.0 GHz at the source's plane, ff_hot | -10 dB or better on the drawn core | -10.03 dB | `ac` bench, row s11 |
 | RFIN capacitance margin at ff_hot, nominal and six samples | at least 300 fF | 300 fF, 300 to 310 fF over the samples | `ac` bench, figure rfin_margin_ff |
-| Tap ratio of the drawn detector pair at tt | the schematic's 14.896 dB, row tap_ratio | 14.823 dB, 0.073 dB below the schematic | `det_taps` bench of `signoff/det_pair.toml`, RC extraction |
-| Noise figure at tt | stretch row noise_figure_typical | 2.92 dB, 2.87 to 2.95 dB over six samples | `noise` bench, rows noise_figure and noise_figure_mismatch |
+| Noise figure at tt | stretch row noise_figure_typical | 2.92 dB, 2.86 to 2.97 dB over six samples | `noise` bench, rows noise_figure and noise_figure_mismatch |
 
-Each of these margins could be restored only at a cost elsewhere: the input's capacitance is set by MP1 and MN1, whose size sets the noise figure, the tap ratio would need a new tap array, and the noise figure more current against the 18 mW row.
+Each of these margins could be restored only at a cost elsewhere: the input's capacitance is set by MP1 and MN1, whose size sets the noise figure, and the noise figure would need more current against the 18 mW row.
 
-The core's own rows run on signoff's RC extraction, and every row of the whole circuit on the capacitance-only extraction. The core bench gives, on the same layout (the RC figures from `signoff run signoff/lna_core.toml` in the run above, the C-only ones from `signoff sim` of a copy of `signoff/lna_core.toml` without `parasitics = "rc"`, at commit 47cbf9f (the layout of every later commit)):
+The core's own rows run on signoff's RC extraction, and every row of the whole circuit on the core's capacitance-only extraction. The core bench gives, on the same layout (the RC figures from `signoff run signoff/lna_core.toml` in the run above, the C-only ones from `signoff sim` of a copy of `signoff/lna_core.toml` without `parasitics = "rc"`, at commit 47cbf9f (the layout of every later commit)):
 
 | Corner | Gain, C-only (dB) | Gain, RC (dB) | Current, C-only (mA) | Current, RC (mA) | RFOUT, C-only (V) | RFOUT, RC (V) |
 |---|---|---|---|---|---|---|
@@ -245,26 +256,26 @@ The core's own rows run on signoff's RC extraction, and every row of the whole c
 | ss_cold | 18.669 | 18.368 | 6.123 | 6.103 | 0.690 | 0.683 |
 | ff_hot | 16.332 | 16.047 | 11.186 | 11.070 | 0.662 | 0.651 |
 
-The RC extraction takes 0.28 to 0.30 dB of gain, 0.3 to 1.0% of the supply current and 7 to 11 mV of RFOUT off the C-only figures. The whole circuit's rows, which use the C-only extraction, are therefore about 0.3 dB optimistic in gain, which every gain row holds with several dB to spare.
+The RC extraction takes 0.28 to 0.30 dB of gain, 0.3 to 1.0% of the supply current and 7 to 11 mV of RFOUT off the C-only figures. The whole circuit's rows, which use the core's C-only extraction, are therefore about 0.3 dB optimistic in gain, which every gain row holds with several dB to spare.
 
 ## Real-number model
 
 `model/carrune.sv` models the whole channel for chip-level simulation. It contains the same `carrune_ctrl` RTL as the chip, a memoryless amplifier y = a1 x + a3 x^3 on the available input voltage, white input noise up to half the sample rate, two square-law detectors on the taps with a 100 ns output time constant, and the test mux. Its ports are rfin (available source voltage, V, sampled at 16 GHz), rfout, test_en and test_sel (with the pull-downs of the chip), atest_a_volts and atest_b_volts (detector mode), atest_a_amps (bias mode, into 0.9 V), and atest_a_driven and atest_b_driven (low where a pin is open).
 
-The `model` bench (`model/fit_model.tcl`) runs at every corner. It simulates the chain and the detectors through the sign-off netlists (extracted core), fits a1 and a3 to the fundamental of a single-tone sweep from -40 dBm up to at most -20 dBm (the most levels whose residuals stay within 0.02 dB), takes the input noise from .noise at 1 GHz and fits each detector's square law over -30 and -22 dBm. A fit that fails or a parameter outside its physical range stops the bench. It then runs the model in Icarus (`benches/model_tb.sv`) and reads the 1 GHz gain, the noise figure, the tester's formula and a two-tone intercept from its output.
+The `model` bench (`model/fit_model.tcl`) runs at every corner. It simulates the chain and the detectors through the sign-off netlists (extracted core and detector pair), fits a1 and a3 to the fundamental of a single-tone sweep from -40 dBm up to at most -20 dBm (the most levels whose residuals stay within 0.02 dB), takes the input noise from .noise at 1 GHz and fits each detector's square law over -30 and -22 dBm. A fit that fails or a parameter outside its physical range stops the bench. It then runs the model in Icarus (`benches/model_tb.sv`) and reads the 1 GHz gain, the noise figure, the tester's formula and a two-tone intercept from its output.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | a1 (V/V) | 7.625 | 8.403 | 8.234 | 6.597 | 6.399 |
-| a3 (V/V^3) | -60.2 | -83.6 | -127.4 | -31.9 | -76.3 |
+| a3 (V/V^3) | -60.3 | -83.7 | -127.5 | -32.0 | -76.4 |
 | Input noise (nV/rtHz, available-voltage plane) | 0.438 | 0.405 | 0.526 | 0.379 | 0.504 |
-| Detector slopes, input and output (V/V^2) | 3.06, 2.53 | 3.82, 3.29 | 2.87, 2.51 | 3.16, 2.35 | 2.39, 1.79 |
-| Largest residual, cubic and detectors (dB) | 0.0004, 0.077 | 0.0007, 0.142 | 0.0031, 0.076 | 0.0002, 0.067 | 0.0020, 0.035 |
-| Model 1 GHz gain (dB) | 17.645 | 18.488 | 18.311 | 16.387 | 16.121 |
+| Detector slopes, input and output (V/V^2) | 2.99, 2.48 | 3.69, 3.10 | 2.80, 2.41 | 3.08, 2.43 | 2.35, 1.90 |
+| Largest residual, cubic and detectors (dB) | 0.0004, 0.071 | 0.0007, 0.128 | 0.0031, 0.075 | 0.0002, 0.061 | 0.0020, 0.029 |
+| Model 1 GHz gain (dB) | 17.644 | 18.487 | 18.311 | 16.387 | 16.121 |
 | Model less transistor .ac gain (dB) | -0.0004 | -0.0005 | +0.0004 | -0.0004 | +0.0001 |
-| Model IIP3 (dBm) | 2.27 | 1.27 | -0.65 | 4.41 | 0.49 |
+| Model IIP3 (dBm) | 2.27 | 1.27 | -0.65 | 4.40 | 0.48 |
 | Model less transistor noise figure (dB) | -0.005 | -0.005 | -0.006 | -0.004 | -0.006 |
-| Tester's formula on the model, less model gain (dB) | +0.39 | +0.53 | +0.11 | +0.09 | -0.46 |
+| Tester's formula on the model, less model gain (dB) | +0.23 | +0.25 | -0.14 | +0.17 | -0.30 |
 
 The gain agreement is that of the cubic's intercept, fitted on transient readings, with the .ac gain of the same corner. The model's IIP3 in this run is 0.8 to 1.9 dB above the transistors' two-tone figure at the three corners where that was run (`make iip3`, `doc/iip3.md`, which names its own run and explains the difference). The tester's formula gives on the model what it gives on the transistors (compare the detector error plot), because the model's detectors keep the slopes and tap ratios of the transistor pair.
 
@@ -346,4 +357,4 @@ The table's densities follow from the drawn widths and cut counts and from the o
 
 ## Limits of these figures
 
-The core and the detector pair are drawn. The bias cell, test mux and mode logic are simulated from their schematics with estimated wire and pad loads (30 fF on RFIN, 100 fF for each pad) and supply-route resistances (0.4 ohm for each of the core's routes, 2.4 ohm for the others), and their layout is not part of this design. The whole circuit's rows use the capacitance-only extraction of both drawn blocks, because the RC extraction of both together gave no figure within about 30 minutes a run, and the RC extraction is judged on each block alone (see Margins). The noise figure is from .noise, as ngspice's devices are silent in transient.
+The core and the detector pair are drawn. The bias cell, test mux and mode logic are simulated from their schematics with estimated wire and pad loads (30 fF on RFIN, 100 fF for each pad) and supply-route resistances (0.4 ohm for each of the core's routes, 2.4 ohm for the others), and their layout is not part of this design. The whole circuit's rows use the core's capacitance-only extraction and signoff's RC extraction of the detector pair, whose RO contacts move its tap ratio by 0.24 dB. The RC extraction of both blocks together gave no figure within about 30 minutes a run with ngspice's default solver and has not been tried with KLU, so the core's RC extraction is judged on the core alone (see Margins). The noise figure is from .noise, as ngspice's devices are silent in transient.
