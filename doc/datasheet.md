@@ -71,7 +71,7 @@ Each reading also carries the chip's own noise, mostly 1/f noise of the two foll
 
 Your voltmeters' own error adds to these figures. A reading error δ on a shift S moves G by about 4.34 δ/S dB, so with the smallest shift, 0.222 mV (input detector at ff, 1.89 V, 85 C, -30 dBm), 1 uV of error in a difference of two readings moves G by 0.020 dB.
 
-At the twelve crossing corners, with 20 mismatch samples at each of the three levels, an earlier detector pair (two output series units, followers at 35 uA, a poly RO, Cmatch +0.28 dB, no noise) gave -0.572 to +0.660 dB (`make crossings` on commit 50e91b2, own row detector_gain_crossing, `doc/crossings.md`). The crossings have not been rerun with the present pair.
+At the twelve crossing corners, with 20 mismatch samples at each of the three levels, an earlier detector pair (two output series units, followers at 35 uA, a poly RO, Cmatch +0.28 dB, no noise) gave -0.572 to +0.660 dB (`make crossings` on commit 50e91b2, own row detector_gain_crossing, `doc/crossings.md`). With the present pair, two crossing corners were run at -30 dBm over six samples on the circuit of commit cc2fc4e (`signoff sim benches/crossings.toml detector --corner C --at pin_dbm=-30`, with 1.89 V at the first): at ss with low R and C, 1.89 V, -20 C the error plus three standard deviations reads 1.060 to 1.174 dB (noiseless +0.671 to +0.764 dB), outside ±1.0 dB, and at ff with high R and C, 1.71 V, 85 C it reads 0.842 to 0.881 dB. The other crossing corners and levels have not been run with this pair. The miss stands in `signoff/pending` (detector_reading_crossing).
 
 ### Detector design
 

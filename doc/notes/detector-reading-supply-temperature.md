@@ -28,4 +28,4 @@ Degenerating MD raises the impedance at IDET, so the reference's noise reaches b
 
 **Fix.** RO is now an n+ diffusion resistor (res_generic_nd, 0.42 um wide, 12 um long, about 3.3 kohm at tt without its contacts). Its sheet rises 0.14%/K, and at 0.42 um its width follows the active-area width of the device corner, so it is higher at the fast corner, where the match term is higher. The tap ratio then follows the devices and the temperature as the match term does, and still follows the resistor corners. The same .ac estimate, with the new RO put into the capacitance-only extraction of the earlier layout, spans -0.34 to +0.47 dB at slow, typical and fast devices with matched R and C, and -0.45 to +0.47 dB with the crossed corners. Narrower and shorter gave less spread: 0.42 by 10 um spanned 0.86 dB and 0.42 by 14 um 1.00 dB, and 0.5 by 19.4 um 1.20 dB, against 0.92 dB for 0.42 by 12 um; 0.42 um is the generator's least width. With the contact resistance of the drawn resistor (below), 0.42 by 10 um read 0.76 dB at ff_hot and 0.91 dB at ss, 1.89 V, -20 C in two-sample runs, against 0.56 and 0.97 dB for 0.42 by 12 um at the same constants, and 12 um was kept because the sum of the two, which Cmatch can only centre, is smaller. RO's two single n+ contacts and their wiring lower the tap ratio by 0.24 dB in signoff's RC extraction against a capacitance-only extraction of the same layout, and the schematic leaves them out. The tap ratio of the drawn pair at tt on that extraction (14.813 dB) is now the formula's constant, the chip-level benches simulate the detector pair from signoff's RC extraction, and Cmatch is +0.30 dB.
 
-**Result.** This was the second recorded attempt at the row; the first was the fix in `doc/notes/detector-reading-noise.md`. In the clean-clone CI run of commit cc2fc4e (core from its capacitance-only extraction, detector pair from signoff's RC extraction), the error plus three standard deviations reads at most 0.875 dB over the five corners and over slow and typical devices at 1.89 V and -20 C (ss at 1.89 V, -20 C, -30 dBm; three levels and six samples each), and the noiseless error spans -0.381 to +0.591 dB. At -30 dBm with six samples, the six other combinations of slow, typical and fast devices with 1.71 or 1.89 V and -20 or 85 C read at most 0.676 dB (`signoff sim signoff/carrune.toml detector --corner CORNER --at pin_dbm=-30 --at vdd=V --at temp=T` on the same circuit). The crossing corners have not been rerun. The detector bench's runs take about twice as long on the RC-extracted pair, and the rows of `signoff/carrune.toml` took 4052 s in that run against 1440 s before.
+**Result.** This was the second recorded attempt at the row; the first was the fix in `doc/notes/detector-reading-noise.md`. In the clean-clone CI run of commit cc2fc4e (core from its capacitance-only extraction, detector pair from signoff's RC extraction), the error plus three standard deviations reads at most 0.875 dB over the five corners and over slow and typical devices at 1.89 V and -20 C (ss at 1.89 V, -20 C, -30 dBm; three levels and six samples each), and the noiseless error spans -0.381 to +0.591 dB. At -30 dBm with six samples, the six other combinations of slow, typical and fast devices with 1.71 or 1.89 V and -20 or 85 C read at most 0.676 dB (`signoff sim signoff/carrune.toml detector --corner CORNER --at pin_dbm=-30 --at vdd=V --at temp=T` on the same circuit). Of the crossing corners, ss with low R and C at 1.89 V, -20 C reads 1.060 to 1.174 dB at -30 dBm (noiseless +0.671 to +0.764 dB), where the .ac estimate without RO's contact resistance had put the tap and match terms near +0.15 dB at the present constants, and ff with high R and C at 1.71 V, 85 C reads 0.842 to 0.881 dB (`signoff sim benches/crossings.toml detector`, six samples, same circuit); that miss stands in `signoff/pending` and its cause has not been analysed. The other crossing corners have not been rerun. The detector bench's runs take about twice as long on the RC-extracted pair, and the rows of `signoff/carrune.toml` took 4052 s in that run against 1440 s before.
