@@ -10,10 +10,6 @@
 
 .include harness.spice
 
-* KLU gave the same figures as the default solver to the digits printed, in
-* 15% less time (default tolerances, 20 ps step)
-.option klu
-
 * Tighten the Newton tolerances
 * The tone shifts the detector outputs by 0.2 to 1.5 mV on nodes near 0.64 V, and
 * the default reltol of 1e-3 lets each Newton solution stop up to 0.6 mV short, so
@@ -103,7 +99,8 @@ let remainder_db = gain_error_db - (tran1.match_constant - match_term_db) - comp
 print in_shift_mv out_shift_mv detector_gain_db ac_gain gain_error_db match_term_db compression_db remainder_db
 
 * Pin noise in detector mode with no tone, as the gain error of the readings
-* KLU does not support the noise analysis, so the sparse solver takes over here.
+* KLU, set for every deck of this configuration, does not support the noise
+* analysis, so the sparse solver takes over here.
 let supply_noise = tran1.supply
 alter vtest_en dc = $&supply_noise
 alter @vtest_en[pwl] = [ 0 $&supply_noise 1 $&supply_noise ]

@@ -31,7 +31,7 @@ T {series, c1 on RFO, small for RF load} 0 950 0 0 0.2 0.2 {}
 T {shunt, c1 on VSS, sets tap ratio} 320 1050 0 0 0.2 0.2 {}
 T {n+ diffusion, about 3.3 kohm at tt, 1.7 times
 the shunt units' reactance at 1 GHz, narrow so that
-its sheet follows the active-area width of the
+its width follows the active-area width of the
 device corner, and it rises 0.14 %/K, so kout
 follows process and temperature as the match term does} 560 680 0 0 0.2 0.2 {}
 T {sized to cancel follower
